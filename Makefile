@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VVP := build/rtl/jerboa_cal.vvp
+
+.PHONY: all build test pytest signoff thresholds clean
+
+all: build
+	signoff sim signoff/jerboa_iq.toml function --corner tt
+	signoff sim signoff/jerboa_iq.toml startup --corner tt
+
+build: $(VVP)
+
+$(VVP): rtl/jerboa_cal.sv rtl/jerboa_cal_cosim.sv rtl/jerboa_cal_thresholds.svh
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -I rtl -s jerboa_cal_cosim -o $@ rtl/jerboa_cal_cosim.sv rtl/jerboa_cal.sv
+
+thresholds:
+	$(PYTHON) scripts/thresholds.py
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

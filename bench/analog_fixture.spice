@@ -1,0 +1,40 @@
+* Analog top in its bench: sources, tune, controls and the mixer gate loads
+.include ../circuit/jerboa_iq_rail.spice
+.include ../circuit/jerboa_iq_analog.spice
+
+* SUPPLY AND REFERENCES
+vsupply vdd3v3 0 {vdd}
+vreference vref_source 0 1.2
+rreference vref_source vref 1k
+ibias 0 ibias 100u
+
+* TUNE THROUGH 1 KOHM PER LEG
+vtune_p tune_p_source 0 {0.9 + tune / 2}
+vtune_n tune_n_source 0 {0.9 - tune / 2}
+rtune_p tune_p_source tune_p 1k
+rtune_n tune_n_source tune_n 1k
+
+* CONTROLS AT THE LOGIC RAIL
+vcode0 code0 0 {vdig * (floor(code / 1) - 2 * floor(code / 2))}
+vcode1 code1 0 {vdig * (floor(code / 2) - 2 * floor(code / 4))}
+vcode2 code2 0 {vdig * (floor(code / 4) - 2 * floor(code / 8))}
+vcode3 code3 0 {vdig * floor(code / 8)}
+venable osc_en 0 {vdig}
+vhold tune_hold 0 0
+
+xdut vdd3v3 0 vref ibias tune_p tune_n code0 code1 code2 code3 osc_en tune_hold
++ outi_p outi_n outq_p outq_n div_clk jerboa_iq_analog
+
+* MIXER SWITCH GATES
+xgate_ip1 0 outi_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_ip2 0 outi_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_in1 0 outi_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_in2 0 outi_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_qp1 0 outq_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_qp2 0 outq_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_qn1 0 outq_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_qn2 0 outq_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cdiv_clk div_clk 0 10f ; logic input and wire, estimate
+
+* The steady state is all this bench measures, so the ring starts from an initial imbalance.
+.ic v(xdut.xrail.ip)=1.1 v(xdut.xrail.in)=0.8

@@ -1,0 +1,93 @@
+jerboa-iq band: codes 0, 8 and 15 with tune at -0.4, 0 and +0.4 V, divide ratio, stack headroom
+.include $ROOT/bench/analog_fixture.spice
+.include $ROOT/bench/headroom_replicas.spice
+.param code = 0
+.param tune = 0
+
+.control
+set num_threads=1
+set freq_list = ( )
+set ratio_list = ( )
+set margin_list = ( )
+
+* CODES 0 AND 15
+* Order of freq_list: code 0 at tune 0, +0.4, -0.4, then code 15 likewise, then code 8.
+foreach code_value 0 15
+  foreach tune_value 0 0.4 -0.4
+    alterparam code = $code_value
+    alterparam tune = $tune_value
+    reset
+    save v(outi_p) v(outi_n) v(div_clk)
+    save @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
+    tran 2p 40n 0 4p
+    meas tran rise_a when v(outi_p,outi_n)=0 td=25n rise=1
+    meas tran rise_b when v(outi_p,outi_n)=0 td=25n rise=11
+    let ring_period = (rise_b - rise_a) / 10
+    let freq = 1 / ring_period
+    set freq_list = ( $freq_list $&freq )
+
+    * Divide ratio from two output periods of the divider chain
+    meas tran div_a when v(div_clk)=0.9 td=12n rise=1
+    meas tran div_b when v(div_clk)=0.9 td=12n rise=3
+    let ratio = (div_b - div_a) / 2 / ring_period
+    set ratio_list = ( $ratio_list $&ratio )
+
+    * Least Vds - Vdsat over the last 15 ns of the pair, followers and tail of stage i
+    let excess_pair_p = @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let excess_pair_n = @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let excess_follow_p = @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let excess_follow_n = @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let excess_tail = @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
+    meas tran least_pair_p min excess_pair_p from=25n to=40n
+    meas tran least_pair_n min excess_pair_n from=25n to=40n
+    meas tran least_follow_p min excess_follow_p from=25n to=40n
+    meas tran least_follow_n min excess_follow_n from=25n to=40n
+    meas tran least_tail min excess_tail from=25n to=40n
+    let margin = min(min(min(least_pair_p, least_pair_n), min(least_follow_p, least_follow_n)), least_tail)
+    set margin_list = ( $margin_list $&margin )
+  end
+end
+
+* CODE 8
+alterparam code = 8
+alterparam tune = 0
+reset
+tran 2p 30n 0 4p
+meas tran rise_a when v(outi_p,outi_n)=0 td=20n rise=1
+meas tran rise_b when v(outi_p,outi_n)=0 td=20n rise=11
+let freq = 10 / (rise_b - rise_a)
+set freq_list = ( $freq_list $&freq )
+
+* FIGURES
+let f0 = $freq_list[1]
+let f0_up = $freq_list[2]
+let f0_down = $freq_list[3]
+let f15 = $freq_list[4]
+let f15_up = $freq_list[5]
+let f15_down = $freq_list[6]
+let f8 = $freq_list[7]
+let span = 100 * (f0 - f15) / ((f0 + f15) / 2)
+let up = 100 * min(f0_up / f0 - 1, f15_up / f15 - 1)
+let down = 100 * min(1 - f0_down / f0, 1 - f15_down / f15)
+let f0_ghz = f0 / 1e9
+let f8_ghz = f8 / 1e9
+let f15_ghz = f15 / 1e9
+let ratio_error = max(abs($ratio_list[1] - 16), abs($ratio_list[4] - 16))
+let least_margin = 1000 * min(min(min($margin_list[1], $margin_list[2]), min($margin_list[3], $margin_list[4])),
++ min($margin_list[5], $margin_list[6]))
+echo span_pct = $&span
+echo up_pct = $&up
+echo down_pct = $&down
+echo margin_mv = $&least_margin
+echo f0_ghz = $&f0_ghz
+echo f8_ghz = $&f8_ghz
+echo f15_ghz = $&f15_ghz
+echo divide_ratio_code0 = $ratio_list[1]
+echo divide_ratio_code15 = $ratio_list[4]
+echo divide_ratio_error = $&ratio_error
+.endc
+.end

@@ -1,0 +1,48 @@
+jerboa-iq function: whole analog circuit at code 8 and at the code where 2.44 GHz lands, zero tune
+.include $ROOT/bench/analog_fixture.spice
+.param code = 8
+.param tune = 0
+
+.control
+set num_threads=1
+save v(outi_p) v(outi_n) v(outq_p) v(outq_n) i(vsupply)
+
+* CODE 8
+tran 2p 30n 0 4p
+meas tran swing_i8 pp v(outi_p,outi_n) from=20n to=30n
+meas tran swing_q8 pp v(outq_p,outq_n) from=20n to=30n
+meas tran supply_avg avg i(vsupply) from=20n to=30n
+meas tran rise_a when v(outi_p,outi_n)=0 td=20n rise=1
+meas tran rise_b when v(outi_p,outi_n)=0 td=20n rise=11
+let swing8 = 1000 * min(swing_i8, swing_q8)
+let idd = -1000 * supply_avg
+let freq8 = 10 / (rise_b - rise_a)
+let freq8_ghz = freq8 / 1e9
+
+* LANDING CODE
+* Estimated from the code-8 frequency with the design bank law, Cu/C0 = 0.041 and f proportional to 1/C.
+let unit = 0.041
+let landing = floor(((freq8 / 2.44e9) * (1 + 8 * unit) - 1) / unit + 0.5)
+let landing = min(max(landing, 0), 15)
+set swing8_value = "$&swing8"
+set idd_value = "$&idd"
+set freq8_value = "$&freq8_ghz"
+set landing_value = "$&landing"
+
+alterparam code = $&landing
+reset
+tran 2p 30n 0 4p
+meas tran swing_il pp v(outi_p,outi_n) from=20n to=30n
+meas tran swing_ql pp v(outq_p,outq_n) from=20n to=30n
+meas tran rise_c when v(outi_p,outi_n)=0 td=20n rise=1
+meas tran rise_d when v(outi_p,outi_n)=0 td=20n rise=11
+let landing_ghz = 10 / (rise_d - rise_c) / 1e9
+let swing = min(1000 * min(swing_il, swing_ql), $swing8_value)
+
+echo swing_mvpp = $&swing
+echo idd_ma = $idd_value
+echo freq8_ghz = $freq8_value
+echo landing_code = $landing_value
+echo landing_ghz = $&landing_ghz
+.endc
+.end

@@ -1,0 +1,20 @@
+* Replicas of stage i's pair, followers and tail, driven by copies of the core's node voltages. Their model
+* vdsat holds on an extracted netlist too, where the core's own devices are renumbered. Sizes follow vco_stage.
+
+* NODE COPIES
+epair_p_d rp_pd 0 xdut.xrail.in 0 1
+epair_p_g rp_pg 0 xdut.xrail.qn 0 1
+epair_n_d rp_nd 0 xdut.xrail.ip 0 1
+epair_n_g rp_ng 0 xdut.xrail.qp 0 1
+etail rp_tail 0 xdut.xrail.xcore.xi.tail 0 1
+efollow_p_g rf_pg 0 xdut.xrail.xcore.xi.gp 0 1
+efollow_n_g rf_ng 0 xdut.xrail.xcore.xi.gn 0 1
+evreg rf_vreg 0 xdut.vreg 0 1
+enbias rt_g 0 xdut.xrail.nbias 0 1
+
+* REPLICAS
+xrep_pair_p rp_pd rp_pg rp_tail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67
+xrep_pair_n rp_nd rp_ng rp_tail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67
+xrep_follow_p rf_vreg rf_pg rp_nd rp_nd sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=58 as=58 pd=223 ps=223
+xrep_follow_n rf_vreg rf_ng rp_pd rp_pd sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=58 as=58 pd=223 ps=223
+xrep_tail rp_tail rt_g 0 0 sky130_fd_pr__nfet_01v8 w=625 l=1 nf=125 ad=181 as=181 pd=698 ps=698

@@ -1,0 +1,140 @@
+jerboa-iq startup: whole IP with jerboa_cal co-simulated, short window, up to the first decision
+.include $ROOT/circuit/jerboa_iq_rail.spice
+.include $ROOT/circuit/jerboa_iq_analog.spice
+.include $ROOT/circuit/jerboa_iq.spice
+.include $ROOT/bench/thresholds.spice
+
+.model jerboa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jerboa_cal.vvp"] delay=1p
+
+* SUPPLIES AND REFERENCES
+* The operating point stands for supplies, reference and bias that have been valid for more than 10 us
+* before reset is released.
+vsupply vdd3v3 0 {vdd}
+vlogic vdig 0 {vdig}
+vreference vref_source 0 1.2
+rreference vref_source vref 1k
+ibias 0 ibias 100u
+
+* TUNE THROUGH 1 KOHM PER LEG
+vtune_p tune_p_source 0 0.9
+vtune_n tune_n_source 0 0.9
+rtune_p tune_p_source tune_p 1k
+rtune_n tune_n_source tune_n 1k
+
+* CLOCK, RESET AND WINDOW SELECT
+vclock clk_ref_source 0 pulse(0 {vdig} 10n 1n 1n 11.5n 25n)
+rclock clk_ref_source clk_ref 50
+vreset rst_n_source 0 pwl(0 0 40n 0 41n {vdig})
+rreset rst_n_source rst_n 50
+vwindow win_short 0 {vdig}
+
+* THRESHOLD OF CODE 8, AS A NODE FOR THE MEASURES
+vthreshold threshold 0 {short_threshold_8}
+
+xdut vdd3v3 vdig 0 vref ibias tune_p tune_n clk_ref rst_n win_short outi_p outi_n outq_p outq_n
++ cal_done cal_fail count0 count1 count2 count3 count4 count5 count6 count7 jerboa_iq
+
+* MIXER SWITCH GATES
+xgate_ip1 0 outi_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_ip2 0 outi_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_in1 0 outi_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_in2 0 outi_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_qp1 0 outq_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_qp2 0 outq_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_qn1 0 outq_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_qn2 0 outq_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* RING NOISE
+* Seeded gaussian currents across each stage's outputs, 10 ps samples. Their gain starts at zero and is set from
+* .noise before the transient, so the ring starts from noise of its own size and not from a kick.
+vnoise_i noise_i 0 trrandom(2 10p 0 1 0)
+vnoise_q noise_q 0 trrandom(2 10p 0 1 0)
+gnoise_i xdut.xanalog.xrail.ip xdut.xanalog.xrail.in noise_i 0 0
+gnoise_q xdut.xanalog.xrail.qp xdut.xanalog.xrail.qn noise_q 0 0
+iprobe xdut.xanalog.xrail.ip xdut.xanalog.xrail.in dc 0 ac 1
+
+.control
+set num_threads=1
+
+* NOISE SIZING
+* Input-referred current density across the stopped stage at the design frequency; a 10 ps sample of
+* sigma s has a one-sided density of s * sqrt(2 * 10 ps).
+noise v(xdut.xanalog.xrail.ip, xdut.xanalog.xrail.in) iprobe lin 1 2.44e9 2.44e9
+let noise_sigma = inoise_spectrum / sqrt(2 * 10e-12)
+alter gnoise_i gain = $&noise_sigma
+alter gnoise_q gain = $&noise_sigma
+let noise_sigma_ua = 1e6 * noise_sigma
+echo noise_sigma_ua = $&noise_sigma_ua
+
+* TRANSIENT
+save v(outi_p) v(outi_n) v(outq_p) v(outq_n) v(xdut.osc_en) v(xdut.code2) v(xdut.code3)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
++ v(xdut.xanalog.vreg) v(xdut.xanalog.xrail.nbias) v(vdig) v(threshold)
+tran 2p 368n 0 4p
+
+meas tran logic_rail find v(vdig) at=1n
+meas tran code8_threshold find v(threshold) at=1n
+let half_logic = logic_rail / 2
+meas tran t_enable when v(xdut.osc_en)=$&half_logic rise=1
+meas tran t_decision when v(xdut.code2)=$&half_logic rise=1
+
+* STEADY SWING BEFORE THE DECISION
+let steady_from = t_decision - 60n
+let steady_to = t_decision - 5n
+meas tran steady_i pp v(outi_p,outi_n) from=$&steady_from to=$&steady_to
+meas tran steady_q pp v(outq_p,outq_n) from=$&steady_from to=$&steady_to
+let full_i = 0.45 * steady_i
+let full_q = 0.45 * steady_q
+meas tran t_full_i when v(outi_p,outi_n)=$&full_i rise=1 td=$&t_enable
+meas tran t_full_q when v(outq_p,outq_n)=$&full_q rise=1 td=$&t_enable
+let swing_time = 1e9 * (max(t_full_i, t_full_q) - t_enable)
+echo swing_ns = $&swing_time
+
+* FREQUENCY OVER THE FIRST WINDOW
+* The window opens two reference cycles after enable and lasts four.
+let window_from = t_enable + 50n
+meas tran t_first when v(outi_p,outi_n)=0 rise=1 td=$&window_from
+meas tran t_last when v(outi_p,outi_n)=0 rise=181 td=$&window_from
+let ring_freq = 180 / (t_last - t_first)
+let expected_count = ring_freq * 100n / 16
+
+* FIRST COUNT AND DECISION
+let read_at = t_decision + 2n
+meas tran bit0 find v(count0) at=$&read_at
+meas tran bit1 find v(count1) at=$&read_at
+meas tran bit2 find v(count2) at=$&read_at
+meas tran bit3 find v(count3) at=$&read_at
+meas tran bit4 find v(count4) at=$&read_at
+meas tran bit5 find v(count5) at=$&read_at
+meas tran bit6 find v(count6) at=$&read_at
+meas tran bit7 find v(count7) at=$&read_at
+meas tran kept_bit find v(xdut.code3) at=$&read_at
+let first_count = (bit0 gt half_logic) + 2 * (bit1 gt half_logic) + 4 * (bit2 gt half_logic)
++ + 8 * (bit3 gt half_logic) + 16 * (bit4 gt half_logic) + 32 * (bit5 gt half_logic)
++ + 64 * (bit6 gt half_logic) + 128 * (bit7 gt half_logic)
+let count_err = abs(first_count - expected_count)
+let kept = kept_bit gt half_logic
+let should_keep = expected_count gt code8_threshold
+let either_way = abs(expected_count - code8_threshold) le 1
+let step_right = (kept eq should_keep) or either_way
+echo count_error = $&count_err
+echo first_step_right = $&step_right
+echo first_count = $&first_count
+echo expected_count = $&expected_count
+let freq_ghz = ring_freq / 1e9
+echo window_freq_ghz = $&freq_ghz
+
+* RAIL AND BIAS AT ENABLE
+let quiet_from = t_enable - 10n
+let settle_to = t_enable + 30n
+meas tran vreg_before avg v(xdut.xanalog.vreg) from=$&quiet_from to=$&t_enable
+meas tran vreg_high max v(xdut.xanalog.vreg) from=$&t_enable to=$&settle_to
+meas tran vreg_low min v(xdut.xanalog.vreg) from=$&t_enable to=$&settle_to
+meas tran nbias_before avg v(xdut.xanalog.xrail.nbias) from=$&quiet_from to=$&t_enable
+meas tran nbias_low min v(xdut.xanalog.xrail.nbias) from=$&t_enable to=$&settle_to
+let rail_step = 1000 * max(vreg_high - vreg_before, vreg_before - vreg_low)
+let bias_droop = 100 * (nbias_before - nbias_low) / nbias_before
+echo rail_step_mv = $&rail_step
+echo nbias_droop_pct = $&bias_droop
+.endc
+.end

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a
+second time later from the plan and the specification alone. Both worked concrete cases by hand and ran no
+simulation. Each finding below has the test or run that covers it, or stands on the pending list
+(``signoff/pending``) with its reason.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - An MSB-first search from code 8 that compares counts with the target ends up to a whole step away from
+       the nearest code (code 4 at +5.7% where code 6 at -1.5% was nearest).
+     - The threshold of trial code t is the target over the square root of f(t-1)/f(t), the geometric midpoint
+       between codes t-1 and t, so the search ends on the nearest code. A 16-entry table per window is generated
+       by ``scripts/thresholds.py``.
+     - ``startup`` bench (first decision against the code-8 threshold). The logic bench cases and
+       ``calibrated_centre`` at every corner are pending.
+   * - R2
+     - high
+     - The largest bank step (4.2 to 5.4%) falls at code 0, where ss_hot lands, so the calibrated error could
+       exceed 4%.
+     - Bank law f proportional to (1 + n Cu/C0) to the power -alpha, with a ring whose frequency goes as 1/C;
+       accuracy budgeted at half the largest landing step.
+     - ``band`` bench prints f(0), f(8) and f(15) at every corner; ``calibrated_centre`` is pending.
+   * - R3
+     - high
+     - Enabling the ring through the tail gates needs 1.4 to 5.5 pC from a 100 uA reference, drops nbias for
+       tens of ns and steps the LDO load by 5 to 12 mA.
+     - Tails and nbias stay on; the run signal releases a shunt switch across each stage's outputs.
+     - ``startup`` bench prints ``swing_ns`` with ``rail_step_mv`` and ``nbias_droop_pct`` at enable.
+   * - R4
+     - high
+     - An active-inductor stage alone never reaches 90 degrees, so a passive model has no oscillation solution.
+     - The model carries the pair's excess phase as a fitted term.
+     - ``model_agreement``, pending with the model.
+   * - R5
+     - medium
+     - At -0.4 V differential one V/I input sits at 0.7 V, where an nfet_01v8 pair's tail leaves saturation at
+       ss_cold and the tuning gain compresses.
+     - lvt input pair, tails kept saturated with one input at 0.7 V at ss_cold.
+     - ``band`` bench at ss_cold (``tune_up``, ``tune_down``).
+   * - R6
+     - medium
+     - Divider clock pairs have almost no Vds when the latch outputs drive data and clock gates at one common
+       mode.
+     - Clock inputs level-shifted below the data pairs; toggle range 1.2 to 4.5 GHz.
+     - ``band`` bench divide ratio at codes 0 and 15 at every corner.
+   * - R7
+     - medium
+     - With no div_clk the count toggle never returns and the search hangs; a CML divider free-runs while the
+       ring is stopped.
+     - Timeout of 8 reference cycles after each window (count 0), ``cal_fail`` for a count of 0 or above the
+       4.5 GHz count, div_clk-side reset released on div_clk's own edges.
+     - In the RTL; the logic bench cases (no div_clk, 300 MHz div_clk) and the Icarus reset test are pending.
+   * - R8
+     - medium
+     - An nfet_01v8 bias branch into the 3.3 V domain sees 2.3 V at ff_cold.
+     - A g5v0d10v5 cascode on every bias branch that reaches the 3.3 V domain.
+     - ``ldo_startup`` prints ``thin_max_v`` at every corner.
+   * - R9
+     - medium
+     - CI time had no step count and reached 105 to 115 minutes on 2 cores.
+     - The start-up bench ends after the first decision; each bench records its seconds per run.
+     - Seconds per run in the design notes; CI wall time in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - high
+     - With the LDO bias cascode's gate taken from vreg, a slow supply ramp from a discharged rail leaves the
+       cascode off, the error amplifier without current and the pass gate following vdd3v3, so the regulator
+       can stay at 0 V. A 1 us ramp hides this, because the Miller capacitor pulls the pass gate low.
+     - The cascode gate is derived from vdd3v3 by a divider that does not depend on vreg.
+     - ``ldo_startup`` runs a 10 ms ramp from a discharged rail besides the 1 us ramp and reports the worse
+       settling time.
+   * - S2
+     - high
+     - The planned ring has no adequate source of excess phase and negative conductance: Cgd to the neighbours
+       at +90 and -90 degrees cancels, and the follower gmb and load conductance are positive, so the ring
+       decays.
+     - A cross-coupled lvt pair on each stage's outputs, with its own tail, sized for growth but not DC
+       latching.
+     - ``startup`` bench (growth from seeded noise to full swing); ``function`` at every corner.
+   * - S3
+     - medium
+     - Calibration released 1 us after the supply could finish on a rail still settling at 1.5 V and land
+       about 5% high without flagging a failure.
+     - The pin table requires rst_n to stay low until 10 us after vdd3v3, vref and ibias are valid. The logic
+       cannot wait on its own, because the 4 us limit runs from reset release.
+     - The ``startup`` bench starts from the settled operating point, which stands for that wait.
+   * - S4
+     - medium
+     - The function bench at code 8 measures swing far from 2.44 GHz at ss_hot (1.92 GHz) and ff_cold
+       (2.87 GHz), so the swing row does not see the operating state.
+     - ``function`` runs code 8 and the code on which 2.44 GHz lands at the corner (estimated from the code-8
+       frequency with the design bank law) and reports the lower swing.
+     - ``function`` at every corner.
