@@ -1,4 +1,3 @@
-* Analog top in its bench: sources, tune, controls and the mixer gate loads
 .include ../circuit/jerboa_iq_rail.spice
 .include ../circuit/jerboa_iq_analog.spice
 

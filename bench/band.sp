@@ -24,17 +24,20 @@ foreach code_value 0 15
     save @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     save @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
     tran 2p 40n 0 4p
-    meas tran rise_a when v(outi_p,outi_n)=0 td=25n rise=1
-    meas tran rise_b when v(outi_p,outi_n)=0 td=25n rise=11
+    let outi = v(outi_p) - v(outi_n)
+    meas tran rise_a when outi=0 td=25n rise=1
+    meas tran rise_b when outi=0 td=25n rise=11
     let ring_period = (rise_b - rise_a) / 10
     let freq = 1 / ring_period
     set freq_list = ( $freq_list $&freq )
 
-    * Divide ratio from two output periods of the divider chain
-    meas tran div_a when v(div_clk)=0.9 td=12n rise=1
-    meas tran div_b when v(div_clk)=0.9 td=12n rise=3
-    let ratio = (div_b - div_a) / 2 / ring_period
-    set ratio_list = ( $ratio_list $&ratio )
+    * Divide ratio over one output period of the divider chain, at zero tune
+    if abs($tune_value) lt 0.01
+      meas tran div_a when v(div_clk)=0.9 td=15n rise=1
+      meas tran div_b when v(div_clk)=0.9 td=15n rise=2
+      let ratio = (div_b - div_a) / ring_period
+      set ratio_list = ( $ratio_list $&ratio )
+    end
 
     * Least Vds - Vdsat over the last 15 ns of the pair, followers and tail of stage i
     let excess_pair_p = @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -57,8 +60,9 @@ alterparam code = 8
 alterparam tune = 0
 reset
 tran 2p 30n 0 4p
-meas tran rise_a when v(outi_p,outi_n)=0 td=20n rise=1
-meas tran rise_b when v(outi_p,outi_n)=0 td=20n rise=11
+let outi = v(outi_p) - v(outi_n)
+meas tran rise_a when outi=0 td=20n rise=1
+meas tran rise_b when outi=0 td=20n rise=11
 let freq = 10 / (rise_b - rise_a)
 set freq_list = ( $freq_list $&freq )
 
@@ -76,7 +80,7 @@ let down = 100 * min(1 - f0_down / f0, 1 - f15_down / f15)
 let f0_ghz = f0 / 1e9
 let f8_ghz = f8 / 1e9
 let f15_ghz = f15 / 1e9
-let ratio_error = max(abs($ratio_list[1] - 16), abs($ratio_list[4] - 16))
+let ratio_error = max(abs($ratio_list[1] - 16), abs($ratio_list[2] - 16))
 let least_margin = 1000 * min(min(min($margin_list[1], $margin_list[2]), min($margin_list[3], $margin_list[4])),
 + min($margin_list[5], $margin_list[6]))
 echo span_pct = $&span
@@ -87,7 +91,7 @@ echo f0_ghz = $&f0_ghz
 echo f8_ghz = $&f8_ghz
 echo f15_ghz = $&f15_ghz
 echo divide_ratio_code0 = $ratio_list[1]
-echo divide_ratio_code15 = $ratio_list[4]
+echo divide_ratio_code15 = $ratio_list[2]
 echo divide_ratio_error = $&ratio_error
 .endc
 .end

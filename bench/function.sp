@@ -9,11 +9,13 @@ save v(outi_p) v(outi_n) v(outq_p) v(outq_n) i(vsupply)
 
 * CODE 8
 tran 2p 30n 0 4p
-meas tran swing_i8 pp v(outi_p,outi_n) from=20n to=30n
-meas tran swing_q8 pp v(outq_p,outq_n) from=20n to=30n
+let outi = v(outi_p) - v(outi_n)
+let outq = v(outq_p) - v(outq_n)
+meas tran swing_i8 pp outi from=20n to=30n
+meas tran swing_q8 pp outq from=20n to=30n
 meas tran supply_avg avg i(vsupply) from=20n to=30n
-meas tran rise_a when v(outi_p,outi_n)=0 td=20n rise=1
-meas tran rise_b when v(outi_p,outi_n)=0 td=20n rise=11
+meas tran rise_a when outi=0 td=20n rise=1
+meas tran rise_b when outi=0 td=20n rise=11
 let swing8 = 1000 * min(swing_i8, swing_q8)
 let idd = -1000 * supply_avg
 let freq8 = 10 / (rise_b - rise_a)
@@ -32,10 +34,12 @@ set landing_value = "$&landing"
 alterparam code = $&landing
 reset
 tran 2p 30n 0 4p
-meas tran swing_il pp v(outi_p,outi_n) from=20n to=30n
-meas tran swing_ql pp v(outq_p,outq_n) from=20n to=30n
-meas tran rise_c when v(outi_p,outi_n)=0 td=20n rise=1
-meas tran rise_d when v(outi_p,outi_n)=0 td=20n rise=11
+let outi = v(outi_p) - v(outi_n)
+let outq = v(outq_p) - v(outq_n)
+meas tran swing_il pp outi from=20n to=30n
+meas tran swing_ql pp outq from=20n to=30n
+meas tran rise_c when outi=0 td=20n rise=1
+meas tran rise_d when outi=0 td=20n rise=11
 let landing_ghz = 10 / (rise_d - rise_c) / 1e9
 let swing = min(1000 * min(swing_il, swing_ql), $swing8_value)
 

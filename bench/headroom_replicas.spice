@@ -1,7 +1,6 @@
-* Replicas of stage i's pair, followers and tail, driven by copies of the core's node voltages. Their model
-* vdsat holds on an extracted netlist too, where the core's own devices are renumbered. Sizes follow vco_stage.
-
 * NODE COPIES
+* Replicas driven by copies of stage i's node voltages give the model's vdsat on an extracted netlist too,
+* where the core's own devices are renumbered. Their sizes must follow vco_stage.
 epair_p_d rp_pd 0 xdut.xrail.in 0 1
 epair_p_g rp_pg 0 xdut.xrail.qn 0 1
 epair_n_d rp_nd 0 xdut.xrail.ip 0 1

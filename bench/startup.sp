@@ -1,4 +1,5 @@
 jerboa-iq startup: whole IP with jerboa_cal co-simulated, short window, up to the first decision
+* Run by bench/startup.py, which sets noise_sigma and $ROOT.
 .include $ROOT/circuit/jerboa_iq_rail.spice
 .include $ROOT/circuit/jerboa_iq_analog.spice
 .include $ROOT/circuit/jerboa_iq.spice
@@ -45,32 +46,24 @@ xgate_qn1 0 outq_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 xgate_qn2 0 outq_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RING NOISE
-* Seeded gaussian currents across each stage's outputs, 10 ps samples. Their gain starts at zero and is set from
-* .noise before the transient, so the ring starts from noise of its own size and not from a kick.
-vnoise_i noise_i 0 trrandom(2 10p 0 1 0)
-vnoise_q noise_q 0 trrandom(2 10p 0 1 0)
-gnoise_i xdut.xanalog.xrail.ip xdut.xanalog.xrail.in noise_i 0 0
-gnoise_q xdut.xanalog.xrail.qp xdut.xanalog.xrail.qn noise_q 0 0
-iprobe xdut.xanalog.xrail.ip xdut.xanalog.xrail.in dc 0 ac 1
+* Seeded gaussian currents across each stage's outputs, 10 ps samples. noise_sigma is sized by bench/startup.py
+* from .noise of the stopped ring, so the ring starts from noise of its own size and not from a kick.
+* The samples start 3.3 ps late: breakpoints that coincide with the clock's edges stall the timestep.
+vnoise_i noise_i 0 trrandom(2 10p 3.3p 1 0)
+vnoise_q noise_q 0 trrandom(2 10p 3.3p 1 0)
+gnoise_i xdut.xanalog.xrail.ip xdut.xanalog.xrail.in noise_i 0 {noise_sigma}
+gnoise_q xdut.xanalog.xrail.qp xdut.xanalog.xrail.qn noise_q 0 {noise_sigma}
 
 .control
 set num_threads=1
-
-* NOISE SIZING
-* Input-referred current density across the stopped stage at the design frequency; a 10 ps sample of
-* sigma s has a one-sided density of s * sqrt(2 * 10 ps).
-noise v(xdut.xanalog.xrail.ip, xdut.xanalog.xrail.in) iprobe lin 1 2.44e9 2.44e9
-let noise_sigma = inoise_spectrum / sqrt(2 * 10e-12)
-alter gnoise_i gain = $&noise_sigma
-alter gnoise_q gain = $&noise_sigma
-let noise_sigma_ua = 1e6 * noise_sigma
-echo noise_sigma_ua = $&noise_sigma_ua
 
 * TRANSIENT
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) v(xdut.osc_en) v(xdut.code2) v(xdut.code3)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(xdut.xanalog.vreg) v(xdut.xanalog.xrail.nbias) v(vdig) v(threshold)
 tran 2p 368n 0 4p
+let outi = v(outi_p) - v(outi_n)
+let outq = v(outq_p) - v(outq_n)
 
 meas tran logic_rail find v(vdig) at=1n
 meas tran code8_threshold find v(threshold) at=1n
@@ -81,20 +74,26 @@ meas tran t_decision when v(xdut.code2)=$&half_logic rise=1
 * STEADY SWING BEFORE THE DECISION
 let steady_from = t_decision - 60n
 let steady_to = t_decision - 5n
-meas tran steady_i pp v(outi_p,outi_n) from=$&steady_from to=$&steady_to
-meas tran steady_q pp v(outq_p,outq_n) from=$&steady_from to=$&steady_to
+meas tran steady_i pp outi from=$&steady_from to=$&steady_to
+meas tran steady_q pp outq from=$&steady_from to=$&steady_to
 let full_i = 0.45 * steady_i
 let full_q = 0.45 * steady_q
-meas tran t_full_i when v(outi_p,outi_n)=$&full_i rise=1 td=$&t_enable
-meas tran t_full_q when v(outq_p,outq_n)=$&full_q rise=1 td=$&t_enable
+meas tran t_full_i when outi=$&full_i rise=1 td=$&t_enable
+meas tran t_full_q when outq=$&full_q rise=1 td=$&t_enable
 let swing_time = 1e9 * (max(t_full_i, t_full_q) - t_enable)
+let quiet_until = t_enable - 1n
+meas tran stopped_i pp outi from=20n to=$&quiet_until
+let stopped_swing = 1000 * stopped_i
+let steady_swing = 1000 * min(steady_i, steady_q)
 echo swing_ns = $&swing_time
+echo stopped_mvpp = $&stopped_swing
+echo steady_mvpp = $&steady_swing
 
 * FREQUENCY OVER THE FIRST WINDOW
 * The window opens two reference cycles after enable and lasts four.
 let window_from = t_enable + 50n
-meas tran t_first when v(outi_p,outi_n)=0 rise=1 td=$&window_from
-meas tran t_last when v(outi_p,outi_n)=0 rise=181 td=$&window_from
+meas tran t_first when outi=0 rise=1 td=$&window_from
+meas tran t_last when outi=0 rise=181 td=$&window_from
 let ring_freq = 180 / (t_last - t_first)
 let expected_count = ring_freq * 100n / 16
 

@@ -1,4 +1,3 @@
-* Logic-rail controls re-buffered onto vreg
 .subckt code_drive vreg vss code0 code1 code2 code3 en_in hold_in sw0 sw1 sw2 sw3 run hold
 
 * BANK SWITCH DRIVERS

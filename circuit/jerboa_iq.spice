@@ -1,5 +1,3 @@
-* Whole IP for benches: the analog top with jerboa_cal co-simulated behind bridges.
-* The deck defines the model jerboa_cal_logic (d_cosim), since the compiled logic's path belongs to the run.
 .subckt jerboa_iq vdd3v3 vdig vss vref ibias tune_p tune_n clk_ref rst_n win_short
 + outi_p outi_n outq_p outq_n cal_done cal_fail count0 count1 count2 count3 count4 count5 count6 count7
 
@@ -11,6 +9,7 @@ ainputs [clk_ref rst_n win_short div_clk] [clk_ref_d rst_n_d win_short_d div_clk
 .model jerboa_iq_input_bridge adc_bridge in_low={vdig/2} in_high={vdig/2} rise_delay=1p fall_delay=1p
 
 * CALIBRATION LOGIC
+* The deck defines the d_cosim model jerboa_cal_logic, since the compiled logic's path belongs to the run.
 alogic [clk_ref_d rst_n_d win_short_d div_clk_d]
 + [osc_en_d code0_d code1_d code2_d code3_d tune_hold_d cal_done_d cal_fail_d
 + count0_d count1_d count2_d count3_d count4_d count5_d count6_d count7_d] null jerboa_cal_logic

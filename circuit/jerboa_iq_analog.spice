@@ -1,4 +1,3 @@
-* Analog top: regulator and the 1.8 V rail blocks
 .subckt jerboa_iq_analog vdd3v3 vss vref ibias tune_p tune_n code0 code1 code2 code3 osc_en tune_hold
 + outi_p outi_n outq_p outq_n div_clk
 

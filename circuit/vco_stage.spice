@@ -1,0 +1,37 @@
+.subckt vco_stage vreg vss nbias stop vctrl sw0 sw1 sw2 sw3 inp inn outp outn
+
+* INPUT PAIR AND TAIL
+xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67 ; l=0.25 for lower gds
+xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=625 l=1 nf=125 ad=181 as=181 pd=698 ps=698 ; 2.5 mA
+
+* ACTIVE-INDUCTOR LOADS
+* The followers sit in their own p-well with the body at the source. With the body at vss, gmb and the
+* gate-to-body capacitance add about 3 mS of loss a node at 2.44 GHz, more than the cross pair can cancel.
+xfol_p vreg gp outp outp sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=58 as=58 pd=223 ps=223 ; large Cgs/Cgd ratio
+xfol_n vreg gn outn outn sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=58 as=58 pd=223 ps=223
+xrg_p vreg gp vss sky130_fd_pr__res_high_po w=0.69 l=20 ; 9.9 kOhm
+xrg_n vreg gn vss sky130_fd_pr__res_high_po w=0.69 l=20
+xtune_p gp vctrl vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 ; sets Rg by vctrl
+xtune_n gn vctrl vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+
+* CROSS-COUPLED PAIR
+xcross_p outp outn ctail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.6 ps=44.6
+xcross_n outn outp ctail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.6 ps=44.6
+xctail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=125 l=1 nf=25 ad=36 as=36 pd=140 ps=140 ; 0.5 mA
+
+* STOP SHUNT
+* Two devices in series with their p-well at the middle node. With the body at vss the nodes near 1.05 V leave
+* an nfet, or a pfet from the rail, almost no overdrive at ss_cold, and the stopped ring kept oscillating.
+xshunt_p outp stop mid mid sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.3 ps=89.3
+xshunt_n outn stop mid mid sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.3 ps=89.3
+
+* BANKS
+xbank_p outp vss sw0 sw1 sw2 sw3 vco_bank
+xbank_n outn vss sw0 sw1 sw2 sw3 vco_bank
+
+* WIRE LOADS
+cwire_p outp vss 10f ; wire load, estimate
+cwire_n outn vss 10f ; wire load, estimate
+
+.ends vco_stage

@@ -1,0 +1,100 @@
+# jerboa-iq
+
+jerboa-iq is a 2.44 GHz quadrature VCO for the zero-IF receiver of a 2.4 GHz radio on SKY130. A two-stage
+differential ring with active-inductor loads gives I and Q directly, with no divide-by-two. A 4-bit MIM bank sets
+the coarse band, and at start-up the calibration logic counts the ring, divided by 16, against a 40 MHz reference
+and binary-searches the bank with tune held at zero. The synthesizer loop then takes over through the
+differential tune input. The ring runs from a 1.8 V rail made by an on-chip LDO from the noisy 3.3 V input.
+
+```
+ vdd3v3 ──► LDO ──► vreg 1.8 V ──────────────────────────────────────────────┐
+ vref ─────┘                                                                  │
+ ibias ──► bias ── nbias (always on) ──► tails of ring, buffers, divider       │
+ tune_p/n ──► hold switch ──► V/I converter ── vctrl ──► triode pfets         │
+                                                            │                 │
+             ┌─────────── vco_core ─────────────────────────▼──────┐          │
+             │ stage i ──I──► stage q ──Q──┐  loads: lvt follower + Rg ∥ pfet│
+             │    ▲                        │  cross-coupled lvt pair         │
+             │    └────────── crossed ◄────┘  bank: 4-bit MIM, nfet switches │
+             │                               shunt switches stop the ring   │
+             └───┬───────────────┬─────────────┬──────────────┬────────────┘
+                 │I              │Q            │I             │Q
+              CML buffer     CML buffer    pre-buffer     dummy pre-buffer
+                 │               │             │
+           outi_p/n          outq_p/n      CML ÷16 ──► CML-to-CMOS ──► div_clk
+                                                                      │
+ clk_ref, rst_n, win_short ──► jerboa_cal (SystemVerilog) ◄───────────┘
+               osc_en, code[3:0], tune_hold, cal_done, cal_fail, count[7:0]
+```
+
+Each stage is an lvt differential pair whose loads are lvt source followers with a res_high_po gate resistor.
+The follower looks inductive, and a triode pfet across the gate resistor, driven from the V/I converter, tunes
+that inductance. A cross-coupled lvt pair on each stage's outputs supplies the negative conductance that the
+followers' loss would otherwise leave the ring short of. The ring is stopped by shunt switches across each
+stage's outputs while every tail stays biased, so enabling it moves neither the rail nor nbias.
+
+## Results
+
+First cut, schematic with estimated wire loads, from `signoff run signoff/jerboa_iq.toml` and `signoff sim` on
+this commit's benches. The worst corner is given; the first two rows hold at tt alone.
+
+| Row | Limit | Result | Corner | Run |
+|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows that have no bench yet (calibration time, calibrated centre, model agreement, supply spur, phase noise,
+the logic bench and the logic flow) are open in `signoff/pending`, with every part not built yet.
+
+## Pins
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| vdd3v3, vss | supply | 3.0 to 3.6 V | the only supply of the analog blocks |
+| vdig | supply | 1.6 to 1.95 V | logic rail |
+| vref | input | 1.2 V | reference, through 1 kOhm |
+| ibias | input | 100 uA | current into the reference diode |
+| tune_p, tune_n | input | 0.9 V common mode, ±0.4 V differential | positive differential raises the frequency |
+| outi_p, outi_n, outq_p, outq_n | output | CML from vreg | each loaded by two nfet_01v8 gates, W = 10 um, L = 0.15 um |
+| clk_ref | input | vdig CMOS | 40 MHz |
+| rst_n | input | vdig CMOS | must stay low until 10 us after vdd3v3, vref and ibias are valid |
+| win_short | input | vdig CMOS | static; 1 selects the 4-cycle window |
+| cal_done, cal_fail, count[7:0] | output | vdig CMOS | count is the last window's result |
+
+The reset rule exists because the regulator may take up to 10 us to settle, and a search run on a rail still
+at 1.5 V would land about 5% high without any sign of failure. The logic cannot wait on its own, since the
+4 us calibration time runs from reset release.
+
+## Calibration
+
+After rst_n is released, jerboa_cal enables the ring, holds tune at zero, sets code 8 and waits two reference
+cycles. Each of four steps, MSB first, counts div_clk edges over 32 reference cycles (4 with win_short) and
+keeps the trial bit, which adds capacitance, while the count is above the trial code's threshold. The
+threshold of code t is the target count (122.0 or 15.25) over the square root of f(t-1)/f(t), so the search
+ends on the nearest code. `scripts/thresholds.py` writes the table from the bank law. A step whose count does not
+return within 8 reference cycles takes count 0, and a count of 0 or above the 4.5 GHz count sets cal_fail.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | one hand-written SPICE subcircuit a block, and the tops `jerboa_iq_rail`, `jerboa_iq_analog`, `jerboa_iq` |
+| `rtl/` | `jerboa_cal` and its d_cosim shell |
+| `bench/` | ngspice benches, the start-up command and the quadrature measurement's post script |
+| `jerboa_iq/` | Python: the I/Q phase measurement |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
+| `tests/` | pytest suite; `tests/cases/` holds the synthetic waveforms and their generator |
+
+## Commands
+
+The sign-off command `signoff` is required and is not part of this project. It judges every row of the
+specification; only a run whose last line is SIGNOFF PASS is signed off. ngspice 45 with d_cosim, Icarus
+Verilog 13 and the SKY130 kit under `$PDK_ROOT` are required too.
+
+```
+make          # build the logic for co-simulation, then run function and startup at tt and print their figures
+make test     # pytest suite, then signoff run on every configuration in signoff/
+```
+
+`make test` installs nothing; `.ci/run` installs the Python packages of `requirements.txt` first and then runs
+it. A whole `signoff run` took CI_TIME on this machine's 8 cores.
