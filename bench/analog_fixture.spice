@@ -25,14 +25,7 @@ xdut vdd3v3 0 vref ibias tune_p tune_n code0 code1 code2 code3 osc_en tune_hold
 + outi_p outi_n outq_p outq_n div_clk jerboa_iq_analog
 
 * MIXER SWITCH GATES
-xgate_ip1 0 outi_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_ip2 0 outi_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_in1 0 outi_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_in2 0 outi_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_qp1 0 outq_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_qp2 0 outq_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_qn1 0 outq_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_qn2 0 outq_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.include mixer_gates.spice
 cdiv_clk div_clk 0 10f ; logic input and wire, estimate
 
 * The steady state is all this bench measures, so the ring starts from an initial imbalance.

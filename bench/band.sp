@@ -11,7 +11,7 @@ set ratio_list = ( )
 set margin_list = ( )
 
 * CODES 0 AND 15
-* Order of freq_list: code 0 at tune 0, +0.4, -0.4, then code 15 likewise, then code 8.
+* Order of freq_list: code 0 at tune 0, +0.4, -0.4, then code 15 likewise, then codes 8 and 1.
 foreach code_value 0 15
   foreach tune_value 0 0.4 -0.4
     alterparam code = $code_value
@@ -55,16 +55,19 @@ foreach code_value 0 15
   end
 end
 
-* CODE 8
-alterparam code = 8
-alterparam tune = 0
-reset
-tran 2p 30n 0 4p
-let outi = v(outi_p) - v(outi_n)
-meas tran rise_a when outi=0 td=20n rise=1
-meas tran rise_b when outi=0 td=20n rise=11
-let freq = 10 / (rise_b - rise_a)
-set freq_list = ( $freq_list $&freq )
+* CODES 8 AND 1
+* The bank's largest step is between codes 0 and 1, where the capacitance is least.
+foreach code_value 8 1
+  alterparam code = $code_value
+  alterparam tune = 0
+  reset
+  tran 2p 30n 0 4p
+  let outi = v(outi_p) - v(outi_n)
+  meas tran rise_a when outi=0 td=20n rise=1
+  meas tran rise_b when outi=0 td=20n rise=11
+  let freq = 10 / (rise_b - rise_a)
+  set freq_list = ( $freq_list $&freq )
+end
 
 * FIGURES
 let f0 = $freq_list[1]
@@ -74,12 +77,14 @@ let f15 = $freq_list[4]
 let f15_up = $freq_list[5]
 let f15_down = $freq_list[6]
 let f8 = $freq_list[7]
+let f1 = $freq_list[8]
 let span = 100 * (f0 - f15) / ((f0 + f15) / 2)
 let up = 100 * min(f0_up / f0 - 1, f15_up / f15 - 1)
 let down = 100 * min(1 - f0_down / f0, 1 - f15_down / f15)
 let f0_ghz = f0 / 1e9
 let f8_ghz = f8 / 1e9
 let f15_ghz = f15 / 1e9
+let largest_step = 100 * (f0 / f1 - 1)
 let ratio_error = max(abs($ratio_list[1] - 16), abs($ratio_list[2] - 16))
 let least_margin = 1000 * min(min(min($margin_list[1], $margin_list[2]), min($margin_list[3], $margin_list[4])),
 + min($margin_list[5], $margin_list[6]))
@@ -90,6 +95,7 @@ echo margin_mv = $&least_margin
 echo f0_ghz = $&f0_ghz
 echo f8_ghz = $&f8_ghz
 echo f15_ghz = $&f15_ghz
+echo largest_step_pct = $&largest_step
 echo divide_ratio_code0 = $ratio_list[1]
 echo divide_ratio_code15 = $ratio_list[2]
 echo divide_ratio_error = $&ratio_error

@@ -36,14 +36,7 @@ xdut vdd3v3 vdig 0 vref ibias tune_p tune_n clk_ref rst_n win_short outi_p outi_
 + cal_done cal_fail count0 count1 count2 count3 count4 count5 count6 count7 jerboa_iq
 
 * MIXER SWITCH GATES
-xgate_ip1 0 outi_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_ip2 0 outi_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_in1 0 outi_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_in2 0 outi_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_qp1 0 outq_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_qp2 0 outq_p 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_qn1 0 outq_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgate_qn2 0 outq_n 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.include $ROOT/bench/mixer_gates.spice
 
 * RING NOISE
 * Seeded gaussian currents across each stage's outputs, 10 ps samples. noise_sigma is sized by bench/startup.py

@@ -63,6 +63,22 @@ CML buffers and divider
   a 0.95 V input common mode the tail node sits at 0.1 to 0.2 V and the buffers run at 1.6 to 1.8 mA instead
   of 2 mA. The swing margin is large, so this stays for now.
 
+Open design targets
+-------------------
+
+These are design targets of the plan, not rows of the specification, missed in the first cut (schematic,
+``signoff run`` at the four corners):
+
+- Rail step at enable is 20 to 29 mV against 20 mV. The shunt switches release both stages at once, and the
+  ring's current waveform changes when it starts to swing.
+- Regulator rejection at 1 MHz is -32.3 dB at ss_hot against -35 dB. It still leaves the spur limit met by the
+  plan's arithmetic, but not the stretch row.
+- tune_down is 5.08% at ff_cold against the 5% limit, with little margin, because the resistor tails of tune_vi
+  make its gain follow the input pair's threshold.
+- The function bench estimates the landing code with the design bank law (Cu/C0 = 0.041); at ss_hot the band
+  is wider (about 0.05), so it picks code 1 (2.60 GHz) where code 2 or 3 is nearer. The model will give the
+  landing code per corner.
+
 Benches
 -------
 
@@ -81,7 +97,9 @@ Benches
 Bench run times
 ---------------
 
-One thread per ngspice run, tt, schematic, on this machine (``signoff sim``).
+One thread per ngspice run, tt, schematic, on this machine (``signoff sim``). A whole ``signoff run`` took
+7 minutes on 8 cores, 44 CPU-minutes, most of it the start-up bench at four corners and the 16 quadrature
+samples.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +111,8 @@ One thread per ngspice run, tt, schematic, on this machine (``signoff sim``).
      - 2 transients of 30 ns
      - 25
    * - band
-     - 6 transients of 40 ns and one of 30 ns
-     - 130
+     - 6 transients of 40 ns and two of 30 ns
+     - 145
    * - startup
      - .noise, then 368 ns of the whole IP with the logic
      - 440

@@ -33,7 +33,8 @@ First review
        exceed 4%.
      - Bank law f proportional to (1 + n Cu/C0) to the power -alpha, with a ring whose frequency goes as 1/C;
        accuracy budgeted at half the largest landing step.
-     - ``band`` bench prints f(0), f(8) and f(15) at every corner; ``calibrated_centre`` is pending.
+     - ``band`` bench prints f(0), f(8), f(15) and the largest step (codes 0 to 1) at every corner;
+       ``calibrated_centre`` is pending.
    * - R3
      - high
      - Enabling the ring through the tail gates needs 1.4 to 5.5 pC from a 100 uA reference, drops nbias for

@@ -36,11 +36,30 @@ stage's outputs while every tail stays biased, so enabling it moves neither the 
 ## Results
 
 First cut, schematic with estimated wire loads, from `signoff run signoff/jerboa_iq.toml` and `signoff sim` on
-this commit's benches. The worst corner is given; the first two rows hold at tt alone.
+this commit's benches. The worst corner of tt, ss_hot, ss_cold and ff_cold is given, except where a row holds at
+tt alone. All figures are from the schematic; no layout is drawn yet.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-RESULTS_TABLE
+| function_typical: I/Q swing at the mixer gates | ≥ 800 mVpp | 1011 mVpp | tt | function |
+| function: the same at every corner, code 8 and landing code | ≥ 800 mVpp | 873 mVpp | ff_cold, code 13 | function |
+| supply_current | ≤ 16 mA | 12.9 mA | tt | function |
+| startup_time: full swing after enable, from seeded noise | ≤ 20 ns | 6.6 ns | ss_hot | startup |
+| startup_count: first count against the ring frequency | ≤ 1 count | 0.70 | tt | startup |
+| startup_direction: first step toward 2.44 GHz | 1 | 1 | all | startup |
+| tune_up at codes 0 and 15, +0.4 V | ≥ 5% | 7.2% | ss_hot | band |
+| tune_down at codes 0 and 15, -0.4 V | ≥ 5% | 5.1% | ff_cold | band |
+| bank_span, code 0 to 15 | ≥ 40% | 50.6% | ff_cold | band |
+| headroom: least Vds - Vdsat of pair, followers and tail | ≥ 0 mV | 101 mV | ss_hot | band |
+| quadrature_error, 16 mismatch samples | ≤ 3° | 0.33° | tt | quadrature |
+| ldo_stability, ring running and stopped | ≥ 45° | 105° | ff_cold | ldo_loop |
+| ldo_startup: settling after a 1 us and a 10 ms ramp | ≤ 10 us | 0.82 us | ss_cold | ldo_startup |
+| ldo_overshoot | ≤ 1.98 V | 1.851 V | ff_cold | ldo_startup |
+
+Other figures of the same run (schematic): f(0) is 2.70 GHz at ss_hot and f(15) 2.29 GHz at ff_cold, so every
+corner can reach 2.44 GHz. f(8) is 2.32 GHz at tt, and the largest bank step (code 0 to 1) is 4.1% at tt. Regulator rejection at 1 MHz is -32.3 dB at ss_hot (design
+target -35 dB) and -35.4 dB at tt. At enable, the rail steps by 20 to 29 mV (design target 20 mV) and nbias droops
+by 0.44% at most. The divide ratio measured over one output period is 15.9 to 16.0 at codes 0 and 15 at every corner.
 
 Rows that have no bench yet (calibration time, calibrated centre, model agreement, supply spur, phase noise,
 the logic bench and the logic flow) are open in `signoff/pending`, with every part not built yet.
@@ -97,4 +116,4 @@ make test     # pytest suite, then signoff run on every configuration in signoff
 ```
 
 `make test` installs nothing; `.ci/run` installs the Python packages of `requirements.txt` first and then runs
-it. A whole `signoff run` took CI_TIME on this machine's 8 cores.
+it. A whole `signoff run` took 7 minutes on this machine's 8 cores (44 CPU-minutes), and `.ci/run` about the same.
