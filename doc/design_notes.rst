@@ -69,10 +69,9 @@ Open design targets
 These are design targets of the plan, not rows of the specification, missed in the first cut (schematic,
 ``signoff run`` at the four corners):
 
-- Rail step at enable is 20 to 29 mV against 20 mV. The shunt switches release both stages at once, and the
-  ring's current waveform changes when it starts to swing.
-- Regulator rejection at 1 MHz is -32.3 dB at ss_hot against -35 dB. It still leaves the spur limit met by the
-  plan's arithmetic, but not the stretch row.
+- Rail step at enable is 20 to 29 mV against 20 mV. Its cause has not been analysed yet.
+- Regulator rejection at 1 MHz is -32.3 dB at ss_hot against -35 dB. With the plan's pushing of 400 MHz/V, which is
+  not measured yet, the spur would be about -26 dBc: inside the -20 dBc limit, outside the -30 dBc stretch row.
 - tune_down is 5.08% at ff_cold against the 5% limit, with little margin, because the resistor tails of tune_vi
   make its gain follow the input pair's threshold.
 - The function bench estimates the landing code with the design bank law (Cu/C0 = 0.041); at ss_hot the band
