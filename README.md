@@ -31,7 +31,7 @@ Each stage is an lvt differential pair whose loads are lvt source followers with
 The follower looks inductive, and a triode pfet across the gate resistor, driven from the V/I converter, tunes
 that inductance. A cross-coupled lvt pair on each stage's outputs supplies the negative conductance that the
 followers' loss would otherwise leave the ring short of. The ring is stopped by shunt switches across each
-stage's outputs while every tail stays biased, so enabling it moves neither the rail nor nbias.
+stage's outputs while every tail stays biased, so enabling it charges no tail gate and steps no load current.
 
 ## Results
 
@@ -57,7 +57,7 @@ tt alone. All figures are from the schematic; no layout is drawn yet.
 | ldo_overshoot | ≤ 1.98 V | 1.851 V | ff_cold | ldo_startup |
 
 Other figures of the same run (schematic): f(0) is 2.70 GHz at ss_hot and f(15) 2.29 GHz at ff_cold, so every
-corner can reach 2.44 GHz. f(8) is 2.32 GHz at tt, and the largest bank step (code 0 to 1) is 4.1% at tt. Regulator rejection at 1 MHz is -32.3 dB at ss_hot (design
+corner can reach 2.44 GHz. f(8) is 2.32 GHz at tt. The largest bank step (code 0 to 1) is 4.1% at tt, from `signoff sim` of the band bench. Regulator rejection at 1 MHz is -32.3 dB at ss_hot (design
 target -35 dB) and -35.4 dB at tt. At enable, the rail steps by 20 to 29 mV (design target 20 mV) and nbias droops
 by 0.44% at most. The divide ratio measured over one output period is 15.9 to 16.0 at codes 0 and 15 at every corner.
 
@@ -116,4 +116,4 @@ make test     # pytest suite, then signoff run on every configuration in signoff
 ```
 
 `make test` installs nothing; `.ci/run` installs the Python packages of `requirements.txt` first and then runs
-it. A whole `signoff run` took 7 minutes on this machine's 8 cores (44 CPU-minutes), and `.ci/run` about the same.
+it. A whole `signoff run` took 5 to 7 minutes on this machine's 8 cores (37 to 44 CPU-minutes), and `.ci/run` about the same.
