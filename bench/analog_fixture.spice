@@ -1,17 +1,7 @@
 .include ../circuit/jerboa_iq_rail.spice
 .include ../circuit/jerboa_iq_analog.spice
 
-* SUPPLY AND REFERENCES
-vsupply vdd3v3 0 {vdd}
-vreference vref_source 0 1.2
-rreference vref_source vref 1k
-ibias 0 ibias 100u
-
-* TUNE THROUGH 1 KOHM PER LEG
-vtune_p tune_p_source 0 {0.9 + tune / 2}
-vtune_n tune_n_source 0 {0.9 - tune / 2}
-rtune_p tune_p_source tune_p 1k
-rtune_n tune_n_source tune_n 1k
+.include bench_sources.spice
 
 * CONTROLS AT THE LOGIC RAIL
 vcode0 code0 0 {vdig * (floor(code / 1) - 2 * floor(code / 2))}

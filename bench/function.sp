@@ -1,11 +1,13 @@
 jerboa-iq function: whole analog circuit at code 8 and at the code where 2.44 GHz lands, zero tune
 .include $ROOT/bench/analog_fixture.spice
+.include $ROOT/bench/thresholds.spice
 .param code = 8
 .param tune = 0
+vunit_ratio unit_ratio 0 {bank_unit_ratio} ; the bank law, as a node for the measures
 
 .control
 set num_threads=1
-save v(outi_p) v(outi_n) v(outq_p) v(outq_n) i(vsupply)
+save v(outi_p) v(outi_n) v(outq_p) v(outq_n) i(vsupply) v(unit_ratio)
 
 * CODE 8
 tran 2p 30n 0 4p
@@ -22,8 +24,8 @@ let freq8 = 10 / (rise_b - rise_a)
 let freq8_ghz = freq8 / 1e9
 
 * LANDING CODE
-* Estimated from the code-8 frequency with the design bank law, Cu/C0 = 0.041 and f proportional to 1/C.
-let unit = 0.041
+* Estimated from the code-8 frequency with the bank law of the threshold table, f proportional to 1/C.
+meas tran unit find v(unit_ratio) at=1n
 let landing = floor(((freq8 / 2.44e9) * (1 + 8 * unit) - 1) / unit + 0.5)
 let landing = min(max(landing, 0), 15)
 set swing8_value = "$&swing8"

@@ -7,20 +7,12 @@ jerboa-iq startup: whole IP with jerboa_cal co-simulated, short window, up to th
 
 .model jerboa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jerboa_cal.vvp"] delay=1p
 
-* SUPPLIES AND REFERENCES
+* SUPPLIES, REFERENCES AND TUNE
 * The operating point stands for supplies, reference and bias that have been valid for more than 10 us
 * before reset is released.
-vsupply vdd3v3 0 {vdd}
+.param tune = 0
+.include $ROOT/bench/bench_sources.spice
 vlogic vdig 0 {vdig}
-vreference vref_source 0 1.2
-rreference vref_source vref 1k
-ibias 0 ibias 100u
-
-* TUNE THROUGH 1 KOHM PER LEG
-vtune_p tune_p_source 0 0.9
-vtune_n tune_n_source 0 0.9
-rtune_p tune_p_source tune_p 1k
-rtune_n tune_n_source tune_n 1k
 
 * CLOCK, RESET AND WINDOW SELECT
 vclock clk_ref_source 0 pulse(0 {vdig} 10n 1n 1n 11.5n 25n)

@@ -90,6 +90,8 @@ Benches
   function and loop benches carry results across in ``set`` variables.
 - **Redirection in let.** ``>`` in a ``let`` line redirects output in ngspice, so the benches compare with
   ``gt`` and ``lt``.
+- **Bank law in two places.** The function bench carried its own copy of Cu/C0 for the landing code. It now
+  reads it from bench/thresholds.spice, written by the same generator as the RTL threshold table.
 - **Dummy pre-buffer load.** The Q pre-buffer's outputs had only a wire estimate where the I pre-buffer drives
   about 16 fF of divider input. It now drives four lvt gates like the divider's first clock pairs.
 
