@@ -6,11 +6,13 @@ noise analysis and the transient are two ngspice runs.
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
+LOGIC = ROOT / "build/rtl/jerboa_cal.vvp"
 SAMPLE_S = 10e-12  # trrandom sample time in startup.sp
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 FAILURE = re.compile(r"^\s*(Error|ERROR)|aborted|can not be reused|mismatched", re.MULTILINE)
@@ -53,6 +55,10 @@ def simulate(run_folder, name, parameters):
 def main():
     run_folder = Path(os.environ["SIGNOFF_DIR"])
     try:
+        if not LOGIC.is_file():
+            raise BenchError(f"{LOGIC} is missing; run make build")
+        shutil.copy(LOGIC, run_folder / LOGIC.name)
+
         density = simulate(run_folder, "startup_noise.sp", {})["ring_noise_density"]
         if not (density > 0 and math.isfinite(density)):
             raise BenchError(f"startup_noise.sp: noise density {density}")

@@ -1,11 +1,12 @@
 jerboa-iq startup: whole IP with jerboa_cal co-simulated, short window, up to the first decision
-* Run by bench/startup.py, which sets noise_sigma and $ROOT.
+* Run by bench/startup.py, which sets noise_sigma and $ROOT and copies in the compiled logic.
 .include $ROOT/circuit/jerboa_iq_rail.spice
 .include $ROOT/circuit/jerboa_iq_analog.spice
 .include $ROOT/circuit/jerboa_iq.spice
 .include $ROOT/bench/thresholds.spice
 
-.model jerboa_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jerboa_cal.vvp"] delay=1p
+* ngspice lower-cases the path in sim_args, so bench/startup.py copies the compiled logic into the run folder.
+.model jerboa_cal_logic d_cosim simulation="ivlng" sim_args=["jerboa_cal.vvp"] delay=1p
 
 * SUPPLIES, REFERENCES AND TUNE
 * The operating point stands for supplies, reference and bias that have been valid for more than 10 us

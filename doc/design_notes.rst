@@ -90,6 +90,9 @@ Benches
   function and loop benches carry results across in ``set`` variables.
 - **Redirection in let.** ``>`` in a ``let`` line redirects output in ngspice, so the benches compare with
   ``gt`` and ``lt``.
+- **Logic missing in a clone whose path had capitals.** ngspice lower-cases the path in d_cosim's sim_args,
+  so Icarus found no compiled logic and the bridges saw no ports ("mismatched XSPICE/co-simulator input
+  counts"). bench/startup.py copies the compiled logic into the run folder and the deck names it relatively.
 - **Bank law in two places.** The function bench carried its own copy of Cu/C0 for the landing code. It now
   reads it from bench/thresholds.spice, written by the same generator as the RTL threshold table.
 - **Dummy pre-buffer load.** The Q pre-buffer's outputs had only a wire estimate where the I pre-buffer drives
