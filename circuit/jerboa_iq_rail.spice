@@ -1,3 +1,5 @@
+.include ../layout/vco_core_wells.spice
+
 .subckt jerboa_iq_rail vdd3v3 vss vreg ibias ibias_ldo tune_p tune_n code0 code1 code2 code3 osc_en tune_hold
 + outi_p outi_n outq_p outq_n div_clk
 
@@ -6,7 +8,9 @@ xdrive vreg vss code0 code1 code2 code3 osc_en tune_hold sw0 sw1 sw2 sw3 run hol
 
 * RING AND TUNING
 xvi vreg vss nbias tune_p tune_n hold vctrl tune_vi
-xcore vreg vss nbias run vctrl sw0 sw1 sw2 sw3 ip in qp qn vco_core
+xcore vreg vss nbias run vctrl sw0 sw1 sw2 sw3 ip in qp qn mid_i mid_q vco_core
+* The core's well junctions that its extraction lacks, outside the drawn cell.
+xwells vreg vss ip in qp qn mid_i mid_q vco_core_wells
 
 * OUTPUT BUFFERS
 xbufi vreg vss nbias ip in outi_p outi_n cml_buffer

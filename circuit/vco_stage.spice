@@ -1,4 +1,4 @@
-.subckt vco_stage vreg vss nbias stop vctrl sw0 sw1 sw2 sw3 inp inn outp outn
+.subckt vco_stage vreg vss nbias stop vctrl sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 inp inn outp outn mid
 
 * INPUT PAIR AND TAIL
 xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67 ; l=0.25 for lower gds
@@ -25,13 +25,12 @@ xctail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=125 l=1 nf=25 ad=36 as=36 p
 * an nfet, or a pfet from the rail, almost no overdrive at ss_cold, and the stopped ring kept oscillating.
 xshunt_p outp stop mid mid sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.3 ps=89.3
 xshunt_n outn stop mid mid sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.3 ps=89.3
+* While the ring runs the middle node and its well rest at vss through this resistor; the switched-on devices
+* override it and pull the middle node to the ring's common mode.
+xmid_hold mid vss vss sky130_fd_pr__res_high_po w=0.35 l=22 ; 20 kOhm, 50 uA only while stopped
 
 * BANKS
-xbank_p outp vss sw0 sw1 sw2 sw3 vco_bank
-xbank_n outn vss sw0 sw1 sw2 sw3 vco_bank
-
-* WIRE LOADS
-cwire_p outp vss 10f ; wire load, estimate
-cwire_n outn vss 10f ; wire load, estimate
+xbank_p outp vss sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vco_bank
+xbank_n outn vss sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vco_bank
 
 .ends vco_stage
