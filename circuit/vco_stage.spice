@@ -8,8 +8,8 @@ xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=625 l=1 nf=125 ad=181 as=181 
 * ACTIVE-INDUCTOR LOADS
 * The followers sit in their own p-well with the body at the source. With the body at vss, gmb and the
 * gate-to-body capacitance add about 3 mS of loss a node at 2.44 GHz, more than the cross pair can cancel.
-xfol_p vreg gp outp outp sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=58 as=58 pd=223 ps=223 ; large Cgs/Cgd ratio
-xfol_n vreg gn outn outn sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=58 as=58 pd=223 ps=223
+xfol_p vreg gp outp outp sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=178 ps=178 ; large Cgs/Cgd ratio
+xfol_n vreg gn outn outn sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=178 ps=178
 xrg_p vreg gp vss sky130_fd_pr__res_high_po w=0.69 l=20 ; 9.9 kOhm
 xrg_n vreg gn vss sky130_fd_pr__res_high_po w=0.69 l=20
 xtune_p gp vctrl vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 ; sets Rg by vctrl
@@ -23,8 +23,8 @@ xctail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=125 l=1 nf=25 ad=36 as=36 p
 * STOP SHUNT
 * Two devices in series with their p-well at the middle node. With the body at vss the nodes near 1.05 V leave
 * an nfet, or a pfet from the rail, almost no overdrive at ss_cold, and the stopped ring kept oscillating.
-xshunt_p outp stop mid mid sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.3 ps=89.3
-xshunt_n outn stop mid mid sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.3 ps=89.3
+xshunt_p outp stop mid mid sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xshunt_n outn stop mid mid sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
 * While the ring runs the middle node and its well rest at vss through this resistor; the switched-on devices
 * override it and pull the middle node to the ring's common mode.
 xmid_hold mid vss vss sky130_fd_pr__res_high_po w=0.35 l=22 ; 20 kOhm, 50 uA only while stopped
