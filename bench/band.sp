@@ -1,8 +1,25 @@
-jerboa-iq band: codes 0, 8 and 15 with tune at -0.4, 0 and +0.4 V, divide ratio, stack headroom
+jerboa-iq band: codes 0, 8 and 15 with tune at -0.4, 0 and +0.4 V, divide ratio, stack headroom, tune common mode
 .include $ROOT/bench/analog_fixture.spice
 .include $ROOT/bench/headroom_replicas.spice
 .param code = 0
 .param tune = 0
+
+* BANK DRAIN START
+* Off drains start at drain_start and on drains at 0 V. At drain_start = 1.8 the start is the operating
+* point; one run at code 0 starts them at 0 V, as after a kick or a fast rail ramp.
+.param drain_start = 1.8
+.param bit0 = {floor(code / 1) - 2 * floor(code / 2)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit3 = {floor(code / 8)}
+.ic v(xdut.xrail.xcore.xi.xbank_p.b0)={drain_start * (1 - bit0)} v(xdut.xrail.xcore.xi.xbank_n.b0)={drain_start * (1 - bit0)}
+.ic v(xdut.xrail.xcore.xq.xbank_p.b0)={drain_start * (1 - bit0)} v(xdut.xrail.xcore.xq.xbank_n.b0)={drain_start * (1 - bit0)}
+.ic v(xdut.xrail.xcore.xi.xbank_p.b1)={drain_start * (1 - bit1)} v(xdut.xrail.xcore.xi.xbank_n.b1)={drain_start * (1 - bit1)}
+.ic v(xdut.xrail.xcore.xq.xbank_p.b1)={drain_start * (1 - bit1)} v(xdut.xrail.xcore.xq.xbank_n.b1)={drain_start * (1 - bit1)}
+.ic v(xdut.xrail.xcore.xi.xbank_p.b2)={drain_start * (1 - bit2)} v(xdut.xrail.xcore.xi.xbank_n.b2)={drain_start * (1 - bit2)}
+.ic v(xdut.xrail.xcore.xq.xbank_p.b2)={drain_start * (1 - bit2)} v(xdut.xrail.xcore.xq.xbank_n.b2)={drain_start * (1 - bit2)}
+.ic v(xdut.xrail.xcore.xi.xbank_p.b3)={drain_start * (1 - bit3)} v(xdut.xrail.xcore.xi.xbank_n.b3)={drain_start * (1 - bit3)}
+.ic v(xdut.xrail.xcore.xq.xbank_p.b3)={drain_start * (1 - bit3)} v(xdut.xrail.xcore.xq.xbank_n.b3)={drain_start * (1 - bit3)}
 
 .control
 set num_threads=1
@@ -61,6 +78,53 @@ foreach code_value 8 1
   alterparam code = $code_value
   alterparam tune = 0
   reset
+  save v(outi_p) v(outi_n) v(div_clk)
+  tran 2p 30n 0 4p
+  let outi = v(outi_p) - v(outi_n)
+  meas tran rise_a when outi=0 td=20n rise=1
+  meas tran rise_b when outi=0 td=20n rise=11
+  let freq = 10 / (rise_b - rise_a)
+  set freq_list = ( $freq_list $&freq )
+  meas tran div_a when v(div_clk)=0.9 td=15n rise=1
+  meas tran div_b when v(div_clk)=0.9 td=15n rise=2
+  let ratio = (div_b - div_a) * freq
+  set ratio_list = ( $ratio_list $&ratio )
+end
+
+* OFF DRAINS STARTED AT 0 V, CODE 0
+alterparam code = 0
+alterparam tune = 0
+alterparam drain_start = 0
+reset
+save v(outi_p) v(outi_n)
+tran 2p 30n 0 4p
+let outi = v(outi_p) - v(outi_n)
+meas tran rise_a when outi=0 td=20n rise=1
+meas tran rise_b when outi=0 td=20n rise=11
+let freq = 10 / (rise_b - rise_a)
+set freq_list = ( $freq_list $&freq )
+alterparam drain_start = 1.8
+
+* TUNE COMMON MODE, CODE 8
+* Order: common mode 0.8 and 1.0 V at zero differential, then -0.1 and +0.1 V differential at 0.9 V.
+alterparam code = 8
+foreach case 1 2 3 4
+  if $case eq 1
+    alterparam tune_cm = 0.8
+    alterparam tune = 0
+  end
+  if $case eq 2
+    alterparam tune_cm = 1.0
+  end
+  if $case eq 3
+    alterparam tune_cm = 0.9
+    alterparam tune = -0.1
+  end
+  if $case eq 4
+    alterparam tune = 0.1
+  end
+  reset
+  save v(outi_p) v(outi_n)
   tran 2p 30n 0 4p
   let outi = v(outi_p) - v(outi_n)
   meas tran rise_a when outi=0 td=20n rise=1
@@ -78,6 +142,11 @@ let f15_up = $freq_list[5]
 let f15_down = $freq_list[6]
 let f8 = $freq_list[7]
 let f1 = $freq_list[8]
+let f0_drains_low = $freq_list[9]
+let f8_cm_low = $freq_list[10]
+let f8_cm_high = $freq_list[11]
+let f8_down = $freq_list[12]
+let f8_up = $freq_list[13]
 let span = 100 * (f0 - f15) / ((f0 + f15) / 2)
 let up = 100 * min(f0_up / f0 - 1, f15_up / f15 - 1)
 let down = 100 * min(1 - f0_down / f0, 1 - f15_down / f15)
@@ -85,7 +154,10 @@ let f0_ghz = f0 / 1e9
 let f8_ghz = f8 / 1e9
 let f15_ghz = f15 / 1e9
 let largest_step = 100 * (f0 / f1 - 1)
-let ratio_error = max(abs($ratio_list[1] - 16), abs($ratio_list[2] - 16))
+let drain_shift = 100 * (f0_drains_low / f0 - 1)
+let cm_ratio = abs((f8_cm_high - f8_cm_low) / (f8_up - f8_down))
+let ratio_error = max(max(abs($ratio_list[1] - 16), abs($ratio_list[2] - 16)),
++ max(abs($ratio_list[3] - 16), abs($ratio_list[4] - 16)))
 let least_margin = 1000 * min(min(min($margin_list[1], $margin_list[2]), min($margin_list[3], $margin_list[4])),
 + min($margin_list[5], $margin_list[6]))
 echo span_pct = $&span
@@ -96,8 +168,12 @@ echo f0_ghz = $&f0_ghz
 echo f8_ghz = $&f8_ghz
 echo f15_ghz = $&f15_ghz
 echo largest_step_pct = $&largest_step
+echo drain_start_shift_pct = $&drain_shift
+echo tune_cm_ratio = $&cm_ratio
 echo divide_ratio_code0 = $ratio_list[1]
 echo divide_ratio_code15 = $ratio_list[2]
+echo divide_ratio_code8 = $ratio_list[3]
+echo divide_ratio_code1 = $ratio_list[4]
 echo divide_ratio_error = $&ratio_error
 .endc
 .end
