@@ -1,28 +1,40 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/jerboa_cal.vvp
 
-.PHONY: all build test pytest signoff thresholds clean
+# The benches' own scripts run as python3, so the environment goes first on the path.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: build
+.PHONY: all build venv test pytest signoff thresholds clean
+
+all: build venv
 	signoff sim signoff/jerboa_iq.toml function --corner tt
 	signoff sim signoff/jerboa_iq.toml startup --corner tt
 
 build: $(VVP)
 
+venv: $(VENV)/installed
+
+# A distribution's python3 refuses pip installs into the system, so the packages go into a virtual environment.
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 $(VVP): rtl/jerboa_cal.sv rtl/jerboa_cal_cosim.sv rtl/jerboa_cal_thresholds.svh
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -I rtl -s jerboa_cal_cosim -o $@ rtl/jerboa_cal_cosim.sv rtl/jerboa_cal.sv
 
-thresholds:
+thresholds: venv
 	$(PYTHON) scripts/thresholds.py
 
-test: build pytest signoff
+test: build venv pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build venv
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 

@@ -42,13 +42,24 @@ def read_waveforms(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def rising_crossings(time, signal):
-    """Interpolated times at which the signal rises through zero."""
-    below = signal[:-1] < 0
-    above = signal[1:] >= 0
-    index = np.nonzero(below & above)[0]
-    fraction = -signal[index] / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def rising_crossings(time, signal, hysteresis=0.25):
+    """Interpolated times at which the signal rises through zero.
+
+    A crossing counts only after the signal has fallen below -hysteresis times its amplitude, so noise near
+    a crossing makes no extra crossings.
+    """
+    amplitude = 0.5 * (np.percentile(signal, 95) - np.percentile(signal, 5))
+    threshold = -hysteresis * amplitude
+    times = []
+    armed = False
+    for index in range(len(signal) - 1):
+        if signal[index] < threshold:
+            armed = True
+        if armed and signal[index] < 0 <= signal[index + 1]:
+            fraction = -signal[index] / (signal[index + 1] - signal[index])
+            times.append(time[index] + fraction * (time[index + 1] - time[index]))
+            armed = False
+    return np.array(times)
 
 
 def phase(time, in_phase, quadrature, start=0.0):

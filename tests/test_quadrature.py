@@ -42,6 +42,12 @@ def test_sixty_degrees_is_not_halved_or_mirrored():
     assert quadrature_error(lead) == pytest.approx(30.0, abs=0.05)
 
 
+def test_noise_near_crossings_is_not_counted_as_periods():
+    lead, frequency = measure("iq_87_noisy.txt")
+    assert frequency == pytest.approx(2.44e9, rel=2e-3)
+    assert lead == pytest.approx(87.0, abs=0.3)
+
+
 def test_truncated_waveform_fails():
     with pytest.raises(MeasurementError, match="whole periods"):
         measure("iq_truncated.txt")

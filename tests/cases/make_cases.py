@@ -40,6 +40,11 @@ def main():
     time, in_phase, quadrature = waveform(87.0, 4)
     write("iq_truncated.txt", time, in_phase, quadrature)
 
+    # 5% rms noise of the amplitude, which near a crossing makes extra zero crossings.
+    time, in_phase, quadrature = waveform(87.0, 24)
+    noise = np.random.default_rng(20261224).normal(0.0, 0.025, size=(2, len(time)))
+    write("iq_87_noisy.txt", time, in_phase + noise[0], quadrature + noise[1])
+
     lines = (HERE / "iq_87.txt").read_text().splitlines()
     lines[40] = "1.6e-11 0.43 nan-ish"
     (HERE / "iq_garbled.txt").write_text("\n".join(lines) + "\n")
