@@ -10,8 +10,8 @@ SAMPLES_PER_PERIOD = 32
 HERE = Path(__file__).resolve().parent
 
 
-def waveform(lead_deg, periods, offset=0.0, third=0.0, q_gain=1.0):
-    time = np.arange(periods * SAMPLES_PER_PERIOD) / (SAMPLES_PER_PERIOD * FREQUENCY)
+def waveform(lead_deg, periods, offset=0.0, third=0.0, q_gain=1.0, per_period=SAMPLES_PER_PERIOD):
+    time = np.arange(periods * per_period) / (per_period * FREQUENCY)
     angle = 2 * math.pi * FREQUENCY * time + 0.3
     lag = math.radians(lead_deg)
     in_phase = 0.5 * (np.sin(angle) + third * np.sin(3 * angle)) + offset
@@ -40,8 +40,8 @@ def main():
     time, in_phase, quadrature = waveform(87.0, 4)
     write("iq_truncated.txt", time, in_phase, quadrature)
 
-    # 5% rms noise of the amplitude, which near a crossing makes extra zero crossings.
-    time, in_phase, quadrature = waveform(87.0, 24)
+    # 5% rms noise of the amplitude at the bench's 2 ps sampling, which near a crossing makes extra zero crossings.
+    time, in_phase, quadrature = waveform(87.0, 24, per_period=205)
     noise = np.random.default_rng(20261224).normal(0.0, 0.025, size=(2, len(time)))
     write("iq_87_noisy.txt", time, in_phase + noise[0], quadrature + noise[1])
 
