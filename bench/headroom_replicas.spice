@@ -9,7 +9,7 @@ etail rp_tail 0 xdut.xrail.xcore.xi.tail 0 1
 efollow_p_g rf_pg 0 xdut.xrail.xcore.xi.gp 0 1
 efollow_n_g rf_ng 0 xdut.xrail.xcore.xi.gn 0 1
 evreg rf_vreg 0 xdut.vreg 0 1
-enbias rt_g 0 xdut.xrail.nbias 0 1
+enbias rt_g 0 xdut.xrail.nbias_ring 0 1
 
 * REPLICAS
 xrep_pair_p rp_pd rp_pg rp_tail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67

@@ -3,12 +3,12 @@
 .subckt jerboa_iq_rail vdd3v3 vss vreg ibias ibias_ldo tune_p tune_n code0 code1 code2 code3 osc_en tune_hold
 + outi_p outi_n outq_p outq_n div_clk
 
-xbias vreg vdd3v3 vss ibias nbias ibias_ldo bias
+xbias vreg vdd3v3 vss ibias run nbias nbias_ring ibias_ldo bias
 xdrive vreg vss code0 code1 code2 code3 osc_en tune_hold sw0 sw1 sw2 sw3 run hold code_drive
 
 * RING AND TUNING
 xvi vreg vss nbias tune_p tune_n hold vctrl tune_vi
-xcore vreg vss nbias run vctrl sw0 sw1 sw2 sw3 ip in qp qn mid_i mid_q vco_core
+xcore vreg vss nbias_ring run vctrl sw0 sw1 sw2 sw3 ip in qp qn mid_i mid_q vco_core
 * The core's well junctions that its extraction lacks, outside the drawn cell.
 xwells vreg vss ip in qp qn mid_i mid_q vco_core_wells
 
