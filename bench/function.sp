@@ -32,6 +32,7 @@ set swing8_value = "$&swing8"
 set idd_value = "$&idd"
 set freq8_value = "$&freq8_ghz"
 set landing_value = "$&landing"
+set unit_value = "$&unit"
 
 alterparam code = $&landing
 reset
@@ -42,13 +43,45 @@ meas tran swing_il pp outi from=20n to=30n
 meas tran swing_ql pp outq from=20n to=30n
 meas tran rise_c when outi=0 td=20n rise=1
 meas tran rise_d when outi=0 td=20n rise=11
-let landing_ghz = 10 / (rise_d - rise_c) / 1e9
-let swing = min(1000 * min(swing_il, swing_ql), $swing8_value)
+let landing_freq = 10 / (rise_d - rise_c)
+let landing_swing = 1000 * min(swing_il, swing_ql)
+
+* REFINED LANDING CODE
+* One step toward 2.44 GHz where the landing frequency is further from it than half a step of the bank law,
+* so the swing is judged at the code where calibration lands.
+let landing = $landing_value
+let unit = $unit_value
+let step_slower = (1 + (landing + 1) * unit) / (1 + landing * unit)
+let step_faster = (1 + landing * unit) / (1 + (landing - 1) * unit)
+let refined = landing
+if landing_freq gt 2.44e9 * sqrt(step_slower)
+  let refined = min(landing + 1, 15)
+end
+if landing_freq lt 2.44e9 / sqrt(step_faster)
+  let refined = max(landing - 1, 0)
+end
+set refined_value = "$&refined"
+if refined ne landing
+  alterparam code = $refined_value
+  reset
+  tran 2p 30n 0 4p
+  let outi = v(outi_p) - v(outi_n)
+  let outq = v(outq_p) - v(outq_n)
+  meas tran swing_ir pp outi from=20n to=30n
+  meas tran swing_qr pp outq from=20n to=30n
+  meas tran rise_e when outi=0 td=20n rise=1
+  meas tran rise_f when outi=0 td=20n rise=11
+  let landing_freq = 10 / (rise_f - rise_e)
+  let landing_swing = 1000 * min(swing_ir, swing_qr)
+end
+let landing_ghz = landing_freq / 1e9
+let swing = min(landing_swing, $swing8_value)
 
 echo swing_mvpp = $&swing
 echo idd_ma = $idd_value
 echo freq8_ghz = $freq8_value
-echo landing_code = $landing_value
+echo estimated_code = $landing_value
+echo landing_code = $refined_value
 echo landing_ghz = $&landing_ghz
 .endc
 .end

@@ -70,6 +70,23 @@ if db_stopped[k] gt 0
   end
 end
 
+* Gain margin at the first -180 degree crossing, interpolated in phase. A loop whose phase never reaches
+* -180 degrees keeps the least margin above its unity-gain frequency.
+let gm_running = -vecmax(db_running*(real(frequency) gt ugf_running) - 999*(real(frequency) le ugf_running))
+let k = vecmin((phase_running le -180)*index + (phase_running gt -180)*1e9)
+if k lt 1e9
+  let x = (phase_running[k-1] + 180)/(phase_running[k-1] - phase_running[k])
+  let gm_running = -(db_running[k-1] + x*(db_running[k] - db_running[k-1]))
+end
+let gm_stopped = -vecmax(db_stopped*(real(frequency) gt ugf_stopped) - 999*(real(frequency) le ugf_stopped))
+let k = vecmin((phase_stopped le -180)*index + (phase_stopped gt -180)*1e9)
+if k lt 1e9
+  let x = (phase_stopped[k-1] + 180)/(phase_stopped[k-1] - phase_stopped[k])
+  let gm_stopped = -(db_stopped[k-1] + x*(db_stopped[k] - db_stopped[k-1]))
+end
+let gain_margin = min(gm_running, gm_stopped)
+set gain_margin = "$&gain_margin"
+
 let margin = pm_running
 let unity = ugf_running/1e6
 if pm_stopped lt pm_running
@@ -99,6 +116,7 @@ if rejection_stopped gt rejection_running
 end
 echo phase_margin_deg = $margin
 echo unity_mhz = $unity
+echo gain_margin_db = $gain_margin
 echo psr_1mhz_db = $&rejection
 .endc
 .end

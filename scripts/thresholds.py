@@ -10,7 +10,7 @@ DIVIDE = 16
 FRACTION_BITS = 4
 
 # Bank law f(n) = f(0) (1 + n Cu/C0)^-alpha. Design values until the model fits them per corner.
-UNIT_RATIO = 0.041
+UNIT_RATIO = 0.05
 ALPHA = 1.0
 
 
