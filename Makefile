@@ -6,7 +6,7 @@ VVP := build/rtl/jerboa_cal.vvp
 # The benches' own scripts run as python3, so the environment goes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test pytest signoff thresholds clean
+.PHONY: all build venv test pytest signoff thresholds crossings mismatch clean
 
 all: build venv
 	signoff sim signoff/jerboa_iq.toml function --corner tt
@@ -40,3 +40,13 @@ signoff: build venv
 
 clean:
 	rm -rf build
+
+# CROSSINGS AND MISMATCH (outside CI)
+CROSSINGS := ss_cold_low,ff_hot_3v0_low,ff_hot_3v0_high,ff_cold_high,ss_hot_3v6_high
+
+crossings: build venv
+	signoff sim crossings/jerboa_iq.toml function band ldo_loop ldo_startup --corner $(CROSSINGS) --out build/crossings
+	signoff sim crossings/jerboa_iq.toml startup --corner ff_hot_3v0_low --out build/crossings_startup
+
+mismatch: build venv
+	signoff sim signoff/jerboa_iq.toml quadrature --corner tt --samples 100 --out build/mismatch
