@@ -1,98 +1,71 @@
-ldo start-up from a fast and a slow input ramp
+jerboa-iq ldo_startup: regulator start-up on 1 us and 10 ms input ramps, loaded by the 1.8 V domain under reset
+.include $ROOT/circuit/jerboa_iq_rail.spice
+.param ramp = 1u
 
 * SUPPLY AND BENCH SOURCES
-vsupply_fast vdd_fast 0 pwl(0 0 1u {vdd})
-vsupply_slow vdd_slow 0 pwl(0 0 10m {vdd})
-vreference reference 0 1.2
-ibias_fast 0 ibias_fast 100u
-ibias_slow 0 ibias_slow 100u
-rref_fast reference vref_fast 1k
-rref_slow reference vref_slow 1k
+vsupply vdd3v3 0 pwl(0 0 {ramp} {vdd})
+vreference vref_source 0 1.2
+rreference vref_source vref 1k
+ibias 0 ibias 100u
+vtune tune_source 0 0.9
+rtune_p tune_source tune_p 1k
+rtune_n tune_source tune_n 1k
 
-* REGULATOR ON THE 1 US RAMP
-xbias_fast vreg_fast vdd_fast 0 ibias_fast nbias_fast sink_fast bias
-xldo_fast vdd_fast 0 vref_fast sink_fast vreg_fast vreg_fast ldo
+* LOGIC UNDER RESET
+* jerboa_cal holds osc_en and tune_hold low and code at 8 while rst_n is low.
+vhigh logic_high 0 {vdig}
+vlow logic_low 0 0
 
-* REGULATOR ON THE 10 MS RAMP
-xbias_slow vreg_slow vdd_slow 0 ibias_slow nbias_slow sink_slow bias
-xldo_slow vdd_slow 0 vref_slow sink_slow vreg_slow vreg_slow ldo
+* REGULATOR AND ITS DOMAIN
+xldo vdd3v3 0 vref ibias_ldo vreg vreg ldo
+xdomain vdd3v3 0 vreg ibias ibias_ldo tune_p tune_n logic_low logic_low logic_low logic_high logic_low logic_low
++ outi_p outi_n outq_p outq_n div_clk jerboa_iq_rail
+.include $ROOT/bench/mixer_gates.spice
+cdiv_clk div_clk 0 10f ; logic input and wire, estimate
 
-* LOAD STAND-IN
-* Mirrors on nbias stand in for the 1.8 V domain with the ring running (12.5 mA).
-* The whole section is replaced by the domain itself.
-xdomain_fast vreg_fast nbias_fast 0 0 sky130_fd_pr__nfet_01v8 w=125 l=1 nf=25 m=25 ad=36 as=36 pd=250 ps=250
-xdomain_slow vreg_slow nbias_slow 0 0 sky130_fd_pr__nfet_01v8 w=125 l=1 nf=25 m=25 ad=36 as=36 pd=250 ps=250
-cdomain_fast vreg_fast 0 20p ; domain capacitance, estimate
-cdomain_slow vreg_slow 0 20p ; domain capacitance, estimate
-
-* DISCHARGED RAILS
-.ic v(vreg_fast)=0 v(vreg_slow)=0
+* DISCHARGED RAIL
+.ic v(vreg)=0
 
 .control
 set num_threads=1
-save vreg_fast vreg_slow nbias_fast nbias_slow xbias_fast.sink_mid xbias_slow.sink_mid
+save vreg xdomain.xbias.sink_mid xdomain.nbias
 
 * FAST RAMP
 tran 2n 30u 0 10n uic
-let final_fast = vreg_fast[length(vreg_fast)-1]
-let outside_fast = abs(vreg_fast - final_fast) gt 0.02*final_fast
-let settle_fast = vecmax(outside_fast*time)
-let peak_fast = vecmax(vreg_fast)
+let final = vreg[length(vreg)-1]
+let outside = abs(vreg - final) gt 0.02*final
+let settle_fast = vecmax(outside*time)
+let peak_fast = vecmax(vreg)
 
 * Thin sink device under the cascode: drain, gate, and source with body at 0 V.
-let drain_fast = v(xbias_fast.sink_mid)
-let gate_fast = v(nbias_fast)
-let thin_fast = vecmax(abs(drain_fast))
-let thin_gate_fast = vecmax(abs(gate_fast))
-let thin_pair_fast = vecmax(abs(drain_fast - gate_fast))
-if thin_gate_fast gt thin_fast
-  let thin_fast = thin_gate_fast
-end
-if thin_pair_fast gt thin_fast
-  let thin_fast = thin_pair_fast
-end
+let drain = v(xdomain.xbias.sink_mid)
+let gate = v(xdomain.nbias)
+let thin_fast = max(max(vecmax(abs(drain)), vecmax(abs(gate))), vecmax(abs(drain - gate)))
 set settle_fast = "$&settle_fast"
 set peak_fast = "$&peak_fast"
 set thin_fast = "$&thin_fast"
 
 * SLOW RAMP
 * Settling counts from the end of the ramp, at 10 ms.
+alterparam ramp = 10m
+reset
 tran 1u 10.2m 0 20u uic
-let final_slow = vreg_slow[length(vreg_slow)-1]
-let outside_slow = abs(vreg_slow - final_slow) gt 0.02*final_slow
-let settle_slow = vecmax(outside_slow*time) - 10m
-if settle_slow lt 0
-  let settle_slow = 0
-end
-let peak_slow = vecmax(vreg_slow)
-
-let drain_slow = v(xbias_slow.sink_mid)
-let gate_slow = v(nbias_slow)
-let thin_slow = vecmax(abs(drain_slow))
-let thin_gate_slow = vecmax(abs(gate_slow))
-let thin_pair_slow = vecmax(abs(drain_slow - gate_slow))
-if thin_gate_slow gt thin_slow
-  let thin_slow = thin_gate_slow
-end
-if thin_pair_slow gt thin_slow
-  let thin_slow = thin_pair_slow
-end
+let final = vreg[length(vreg)-1]
+let outside = abs(vreg - final) gt 0.02*final
+let settle_slow = max(vecmax(outside*time) - 10m, 0)
+let peak_slow = vecmax(vreg)
+let drain = v(xdomain.xbias.sink_mid)
+let gate = v(xdomain.nbias)
+let thin_slow = max(max(vecmax(abs(drain)), vecmax(abs(gate))), vecmax(abs(drain - gate)))
 
 * FIGURES
-let settle = 1e6*settle_slow
-if $settle_fast*1e6 gt settle
-  let settle = $settle_fast*1e6
-end
-let peak = peak_slow
-if $peak_fast gt peak
-  let peak = $peak_fast
-end
-let thin = thin_slow
-if $thin_fast gt thin
-  let thin = $thin_fast
-end
+let settle = max(1e6*settle_slow, 1e6*$settle_fast)
+let peak = max(peak_slow, $peak_fast)
+let thin = max(thin_slow, $thin_fast)
 echo settle_us = $&settle
 echo peak_v = $&peak
 echo thin_max_v = $&thin
+let settle_fast_us = 1e6*$settle_fast
+echo settle_fast_us = $&settle_fast_us
 .endc
 .end

@@ -46,7 +46,7 @@ set num_threads=1
 * TRANSIENT
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) v(xdut.osc_en) v(xdut.code2) v(xdut.code3)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
-+ v(xdut.xanalog.vreg) v(xdut.xanalog.xrail.nbias) v(vdig) v(threshold)
++ v(xdut.xanalog.vreg) v(xdut.xanalog.xrail.nbias) v(vdig) v(threshold) v(xdut.div_clk)
 tran 2p 368n 0 4p
 let outi = v(outi_p) - v(outi_n)
 let outq = v(outq_p) - v(outq_n)
@@ -72,6 +72,14 @@ meas tran stopped_i pp outi from=20n to=$&quiet_until
 let stopped_swing = 1000 * stopped_i
 let steady_swing = 1000 * min(steady_i, steady_q)
 echo swing_ns = $&swing_time
+
+* DIVIDER WHILE STOPPED
+* Rising edges of div_clk from 5 ns to enable; the divider must stay static while the ring is stopped.
+let div_high = v(xdut.div_clk) gt half_logic
+let last = length(div_high) - 1
+let div_rises = (div_high[1,last] gt div_high[0,last-1]) * (time[1,last] gt 5n) * (time[1,last] lt t_enable)
+let stopped_edges = mean(div_rises) * length(div_rises)
+echo stopped_div_edges = $&stopped_edges
 echo stopped_mvpp = $&stopped_swing
 echo steady_mvpp = $&steady_swing
 
