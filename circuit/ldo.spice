@@ -17,7 +17,7 @@ xload gate mirror vdd3v3 vdd3v3 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.
 xpass vreg gate vdd3v3 vdd3v3 sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=30 ad=174 as=174 pd=1200 ps=1200 ; 16 mA at 3.0 V with the gate still above 1.1 V
 
 * COMPENSATION
-xmiller gate miller sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF; 1.8 pF tied the pass gate to vreg, -32 dB rejection at ss_hot
+xmiller gate miller sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.25 pF; 1.8 pF gave -32 dB rejection at ss_hot, 0.8 pF a 2.04 V peak on a 1 us ramp
 xzero miller vreg vss sky130_fd_pr__res_high_po w=1 l=5 ; 2 kOhm, left-half-plane zero near 45 MHz
 
 * FEEDBACK DIVIDER
