@@ -1,4 +1,4 @@
-.subckt div16 vreg vss nbias in_p in_n out_p out_n
+.subckt div16 vreg vss nbias run in_p in_n out_p out_n
 
 * CML LATCH
 * Tracks d while ck_p is high and holds while ck_n is high. The tail runs
@@ -15,6 +15,24 @@ xr2 vreg q_n vss sky130_fd_pr__res_high_po w=1 l={rl}
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w={5*fingers} l=1 nf={fingers} ad={1.45*floor((fingers+1)/2)} as={1.45*floor((fingers+2)/2)} pd={10.58*floor((fingers+1)/2)} ps={10.58*floor((fingers+2)/2)}
 .ends div16_latch
 
+* ENTRY LATCH
+* The stage-1 latch with a park device beside each clock transistor. A parked device takes nearly the
+* whole tail, so the latch holds (park_hold) or tracks (park_sense) whatever the clock does, and the
+* tail current stays as it is.
+.subckt div16_entry_latch vreg vss nbias d_p d_n ck_p ck_n q_p q_n park_sense park_hold wd=6 wc=6 wp=1 rl=4.3 fingers=18
+xck1 sense ck_p tail vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 nf=1 ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xck2 hold ck_n tail vss sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 nf=1 ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xpark1 sense park_sense tail vss sky130_fd_pr__nfet_01v8_lvt w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; 3 um cost 20 mV of input sensitivity
+xpark2 hold park_hold tail vss sky130_fd_pr__nfet_01v8_lvt w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xd1 q_n d_p sense vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 nf=1 ad={0.29*wd} as={0.29*wd} pd={2*(wd+0.29)} ps={2*(wd+0.29)}
+xd2 q_p d_n sense vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 nf=1 ad={0.29*wd} as={0.29*wd} pd={2*(wd+0.29)} ps={2*(wd+0.29)}
+xh1 q_n q_p hold vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 nf=1 ad={0.29*wd} as={0.29*wd} pd={2*(wd+0.29)} ps={2*(wd+0.29)}
+xh2 q_p q_n hold vss sky130_fd_pr__nfet_01v8_lvt w={wd} l=0.15 nf=1 ad={0.29*wd} as={0.29*wd} pd={2*(wd+0.29)} ps={2*(wd+0.29)}
+xr1 vreg q_p vss sky130_fd_pr__res_high_po w=1 l={rl}
+xr2 vreg q_n vss sky130_fd_pr__res_high_po w=1 l={rl}
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w={5*fingers} l=1 nf={fingers} ad={1.45*floor((fingers+1)/2)} as={1.45*floor((fingers+2)/2)} pd={10.58*floor((fingers+1)/2)} ps={10.58*floor((fingers+2)/2)}
+.ends div16_entry_latch
+
 * LEVEL SHIFT
 * Moves a latch output about 0.7 V down so that the next clock pair's tail keeps its Vds.
 .subckt div16_shift vreg vss nbias a_p a_n y_p y_n wf=2 fingers=2
@@ -24,11 +42,17 @@ xs1 y_p nbias vss vss sky130_fd_pr__nfet_01v8 w={5*fingers} l=1 nf={fingers} ad=
 xs2 y_n nbias vss vss sky130_fd_pr__nfet_01v8 w={5*fingers} l=1 nf={fingers} ad={1.45*floor((fingers+1)/2)} as={1.45*floor((fingers+2)/2)} pd={10.58*floor((fingers+1)/2)} ps={10.58*floor((fingers+2)/2)}
 .ends div16_shift
 
+* STOP
+* While run is low the master of stage 1 is parked holding and its slave parked tracking, so the chain
+* stays static with the ring stopped. Without it the latches self-oscillate on a zero clock.
+xstop_p stop run vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstop_n stop run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * STAGE 1
 * The pre-buffer already delivers the clock near 1.0 V, so stage 1 takes it without a
 * level shift. Each master reads its slave crossed, which makes the divide by two.
-xm1 vreg vss nbias s1_n s1_p in_p in_n m1_p m1_n div16_latch wd=6 wc=6 rl=3.45 fingers=18 ; 0.36 mA, 1.5 kOhm
-xs1 vreg vss nbias m1_p m1_n in_n in_p s1_p s1_n div16_latch wd=6 wc=6 rl=3.45 fingers=18
+xm1 vreg vss nbias s1_n s1_p in_p in_n m1_p m1_n vss stop div16_entry_latch ; 0.36 mA, 1.8 kOhm for gain at ff, 85 C, low passives
+xs1 vreg vss nbias m1_p m1_n in_n in_p s1_p s1_n stop vss div16_entry_latch
 xl1 vreg vss nbias s1_p s1_n c2_p c2_n div16_shift wf=16 fingers=4 ; 80 uA a side
 
 * STAGE 2

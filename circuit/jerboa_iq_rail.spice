@@ -21,7 +21,7 @@ xdummy_p1 vss dummy_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=
 xdummy_p2 vss dummy_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdummy_n1 vss dummy_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdummy_n2 vss dummy_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdiv vreg vss nbias divin_p divin_n div_p div_n div16
+xdiv vreg vss nbias run divin_p divin_n div_p div_n div16
 xconv vreg vss nbias div_p div_n div_clk cml2cmos
 
 .ends jerboa_iq_rail
