@@ -16,4 +16,4 @@ xrep_pair_p rp_pd rp_pg rp_tail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 
 xrep_pair_n rp_nd rp_ng rp_tail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67
 xrep_follow_p rf_vreg rf_pg rp_nd rp_nd sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=178 ps=178
 xrep_follow_n rf_vreg rf_ng rp_pd rp_pd sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=178 ps=178
-xrep_tail rp_tail rt_g 0 0 sky130_fd_pr__nfet_01v8 w=625 l=1 nf=125 ad=181 as=181 pd=698 ps=698
+xrep_tail rp_tail rt_g 0 0 sky130_fd_pr__nfet_01v8 w=845 l=1 nf=169 ad=245 as=245 pd=944 ps=944

@@ -5,8 +5,8 @@ xm1 out_n in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=
 xm2 out_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * LOADS
-xr1 vreg out_n vss sky130_fd_pr__res_high_po w=2 l=1.5 ; 0.45 kOhm, 0.75 V swing a side
-xr2 vreg out_p vss sky130_fd_pr__res_high_po w=2 l=1.5
+xr1 vreg out_n vss sky130_fd_pr__res_high_po w=2 l=1.85 ; 0.55 kOhm
+xr2 vreg out_p vss sky130_fd_pr__res_high_po w=2 l=1.85
 
 * TAIL
 * Sized for 2 mA, but the tail node sits near 0.2 V at a 0.95 V input common mode, so
