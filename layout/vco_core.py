@@ -12,11 +12,11 @@ import klayout.db as db
 SIZES = {
     "pair": dict(w=60, l=0.25, nf=12),
     "tail": dict(w=625, l=1.0, nf=125, rows=5),
-    "follow": dict(w=200, l=0.5, nf=40, rows=2),
+    "follow": dict(w=160, l=0.5, nf=32, rows=2),
     "tune": dict(w=8, l=0.15, nf=2),
     "cross": dict(w=40, l=0.15, nf=8),
     "ctail": dict(w=125, l=1.0, nf=25),
-    "shunt": dict(w=80, l=0.15, nf=16),
+    "shunt": dict(w=50, l=0.15, nf=10),
     "switch": dict(w=6, l=0.15, nf=1),
     "run_p": dict(w=12, l=0.15, nf=4),
     "run_n": dict(w=8, l=0.15, nf=2),
@@ -105,8 +105,9 @@ def cut_positions(lo, hi, size, space, margin):
 
 
 def cuts(d, layer, x1, y1, x2, y2, size, space, margin):
-    xs = cut_positions(x1, x2, size, space, margin)
-    ys = cut_positions(y1, y2, size, space, margin)
+    mx, my = margin if isinstance(margin, tuple) else (margin, margin)
+    xs = cut_positions(x1, x2, size, space, mx)
+    ys = cut_positions(y1, y2, size, space, my)
     for x in xs:
         for y in ys:
             d.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -189,6 +190,10 @@ def mos(d, x0, y0, kind, l, fw, strips, gates, bars, tracks=(), track_ext=(0.0, 
             d.rect("mcon", x - 0.085, cy - 0.085, x + 0.085, cy + 0.085)
         d.rect("met1", mx[0] - 0.145, cy - 0.145, mx[-1] + 0.145, cy + 0.145)
         info["bar"][net] = (mx[0] - 0.145, cy - 0.145, mx[-1] + 0.145, cy + 0.145)
+
+    if None in gates:
+        cy = (top_band[0] + top_band[1]) / 2
+        d.rect("npc", x1 + SD / 2 - 0.2, cy - 0.185, x2 - SD / 2 + 0.2, cy + 0.185)
 
     # fingers
     for i, net in enumerate(gates):
@@ -458,3 +463,357 @@ def draw_bank(d):
         d.rect("met1", sx - 0.2, ly, sx + 0.2, y + 0.125)
         d.rect("via", sx - 0.075, ly + 0.075, sx + 0.075, ly + 0.225)
     return (centre[1, 4][3][2] - 0.1, node_bottom, centre[1, 5][3][0] + 0.1, node_bottom + 1.0), lines
+
+
+# STAGE
+# Local frame: x runs outward from the centre line of the core, y = 0 is the stage's p/n symmetry axis,
+# outp above and outn below. Middle row: pair, cross pair, the deep n-well column (shunt hole between the
+# two follower holes) and the tails. Free corners above and below the pairs hold Rg and the tuning pfet.
+
+BUS = (1.0, 2.5)  # met4 ring-node bus above the axis, mirrored below
+LANES = {"tail": (0.15, 0.7), "ctail": (-0.7, -0.15)}  # met3
+TRACK_OUT = (1.2, 2.3)  # met2 drain straps of the middle row, mirrored below
+DIVIDER = 1.0
+HOLE_MARGIN = 0.55
+RING = 1.43  # n-well ring beyond a hole: 1.03 inside the deep n-well, 0.4 outside
+CHANNEL_PITCH = 0.7
+
+
+def row_width(nf, l):
+    return nf * l + (nf + 1) * SD
+
+
+def interdigitated(units):
+    """Strips and gates of two devices in finger pairs, e.g. "ABBA", with a dummy at each end."""
+    strips = ["s", "s"]
+    gates = [None]
+    for u in units:
+        gates += [u, u]
+        strips += ["d" + u, "s"]
+    gates.append(None)
+    strips.append("s")
+    return strips, gates
+
+
+def rename(strips, names):
+    return [names.get(n, n) for n in strips]
+
+
+def mirror_y(box):
+    return (box[0], -box[3], box[2], -box[1])
+
+
+class Stage:
+    """Positions of the stage's blocks, all derived from SIZES."""
+
+    def __init__(self):
+        pair, cross = SIZES["pair"], SIZES["cross"]
+        self.pair_x = 1.0
+        self.pair_w = row_width(2 * pair["nf"] + 2, pair["l"])
+        self.cross_x = self.pair_x + self.pair_w + 0.8
+        self.cross_w = row_width(2 * cross["nf"] + 2, cross["l"])
+        follow, shunt = SIZES["follow"], SIZES["shunt"]
+        self.follow_nf = follow["nf"] // follow["rows"]
+        self.follow_w = row_width(self.follow_nf, follow["l"])
+        self.shunt_w = row_width(2 * shunt["nf"], shunt["l"])
+        self.ring_x1 = self.cross_x + self.cross_w + 0.7
+        self.hole_x1 = self.ring_x1 + RING
+        self.hole_x2 = self.hole_x1 + max(self.follow_w, self.shunt_w) + 2 * HOLE_MARGIN
+        self.ring_x2 = self.hole_x2 + RING
+        self.shunt_hole = (-3.75, 3.75)
+        fw = follow["w"] / follow["nf"]
+        self.follow_hole = (3.75 + DIVIDER, 3.75 + DIVIDER + 0.4 + 0.41 + 0.3 + 2 * fw + 1.03 + 0.3 + 0.41 + 0.45)
+        self.ring_y = self.follow_hole[1] + RING
+        self.tail_x = self.ring_x2 + 0.95
+        tail = SIZES["tail"]
+        self.tail_nf = tail["nf"] // tail["rows"]
+        self.tail_w = row_width(self.tail_nf, tail["l"])
+        self.mid_x = self.tail_x + self.tail_w + 3.0
+        self.channel_x = self.mid_x + 2.0
+        self.bus_x = (self.hole_x1 + self.hole_x2) / 2
+        self.bank_x = self.bus_x - 28.0
+        self.bank_y = self.ring_y + 2.5
+
+
+def draw_follower(d, st, gate_net):
+    """Follower hole above the axis (the caller mirrors it for outn): two rows, body and source on out."""
+    follow = SIZES["follow"]
+    l, fw = follow["l"], follow["w"] / follow["nf"]
+    h1 = st.follow_hole[0]
+    x1, x2 = st.hole_x1 + 0.47, st.hole_x2 - 0.47
+    x0 = (st.hole_x1 + st.hole_x2 - st.follow_w) / 2
+    tap_a = (h1 + 0.4, h1 + 0.81)
+    ya = h1 + 1.11
+    yb = ya + fw + 1.03
+    tap_b = (yb + fw + 0.3, yb + fw + 0.71)
+    tap(d, x1, tap_a[0], x2, tap_a[1], "p")
+    tap(d, x1, tap_b[0], x2, tap_b[1], "p")
+    strips = ["out" if k % 2 == 0 else "vreg" for k in range(st.follow_nf + 1)]
+    gates = [gate_net] * st.follow_nf
+    vreg_ext = (0.0, st.ring_x2 - 0.4 - (x0 + st.follow_w))
+    mos(d, x0, ya, "nlvt", l, fw, strips, gates, {gate_net: "top"},
+        tracks=[("out", tap_a[0] + 0.04, ya + 2.3), ("vreg", ya + 2.7, ya + fw - 0.2)], track_ext=vreg_ext)
+    info = mos(d, x0, yb, "nlvt", l, fw, strips, gates, {gate_net: "bottom"},
+               tracks=[("vreg", yb + 0.2, yb + 2.3), ("out", yb + 2.7, tap_b[1] - 0.04)], track_ext=vreg_ext)
+    # vreg tracks reach over the ring's right tap; out tracks over the well taps
+    for ty1, ty2 in ((ya + 2.7, ya + fw - 0.2), (yb + 0.2, yb + 2.3)):
+        d.rect("met2", x0, ty1, st.ring_x2 - 0.4, ty2)
+        cuts(d, "via", st.hole_x2 + 0.41, ty1, st.ring_x2 - 0.41, ty2, 0.15, 0.17, 0.085)
+    for ty1, ty2 in (tap_a, tap_b):
+        d.rect("met2", x0, ty1 + 0.04, x0 + st.follow_w, ty2 - 0.04)
+        cuts(d, "via", x0, ty1 + 0.04, x0 + st.follow_w, ty2 - 0.04, 0.15, 0.17, 0.085)
+    # out tracks up to the met5 bus
+    bx1, bx2 = st.bus_x - 1.045, st.bus_x + 1.045
+    for ty1, ty2 in ((tap_a[0] + 0.04, ya + 2.3), (yb + 2.7, tap_b[1] - 0.04)):
+        stack(d, bx1, ty1, bx2, ty2, "met2", "met5")
+    bar = info["bar"][gate_net]
+    return bar
+
+
+def draw_free_corner(d, st, bar, gate_net):
+    """Rg and the tuning pfet beside a follower hole, above the axis."""
+    gy = (bar[1] + bar[3]) / 2
+    rg = SIZES["gate_res"]
+    body_x = st.ring_x1 - 0.4 - 2.0 - rg["l"]
+    heads = horizontal_resistor(d, body_x, gy, rg["w"], rg["l"])
+    tune_drain = st.ring_x1 - 1.5 - row_width(SIZES["tune"]["nf"], SIZES["tune"]["l"]) + SD / 2 + SD + SIZES["tune"]["l"]
+    d.rect("met1", min((heads[1][0] + heads[1][2]) / 2, tune_drain - 0.3), gy - 0.145, bar[0] + 0.2, gy + 0.145)
+
+    # tuning pfet, its n-well merged into the ring
+    tune = SIZES["tune"]
+    fw = tune["w"] / tune["nf"]
+    width = row_width(tune["nf"], tune["l"])
+    x0 = st.ring_x1 - 1.5 - width
+    top = st.follow_hole[1] - 0.05
+    y0 = top - fw
+    strips = ["vreg" if k % 2 == 0 else gate_net for k in range(tune["nf"] + 1)]
+    info = mos(d, x0, y0, "p", tune["l"], fw, strips, ["vctrl"] * tune["nf"], {"vctrl": "bottom"},
+               tracks=[(gate_net, y0 + 0.2, top - 0.2)])
+    d.rect("nwell", x0 - 0.6, y0 - 1.0, st.ring_x1 + 0.2, st.ring_y)
+    vreg_y = (st.follow_hole[1] + 0.41, st.ring_y - 0.41)
+    for sx in info["strip_x"]["vreg"]:
+        d.rect("met1", sx - 0.13, top, sx + 0.13, vreg_y[0] + 0.1)
+    for sx in info["strip_x"][gate_net]:
+        d.rect("met2", sx - 0.15, gy - 0.2, sx + 0.15, top - 0.2)
+        cuts(d, "via", sx - 0.15, gy - 0.145, sx + 0.15, gy + 0.145, 0.15, 0.17, 0.0)
+    vb = info["bar"]["vctrl"]
+    vy = (vb[1] + vb[3]) / 2
+    d.rect("met1", x0 - 0.8, vb[1], vb[2], vb[3])
+    d.rect("via", x0 - 0.675, vy - 0.075, x0 - 0.525, vy + 0.075)
+    d.rect("met2", 0.0, vy - 0.15, x0 - 0.4, vy + 0.15)
+
+    # vreg line from the ring's top tap to Rg's far head
+    hx = (heads[0][0] + heads[0][2]) / 2
+    d.rect("met1", hx - 0.3, vreg_y[0], st.ring_x1 + 0.6, vreg_y[1])
+    d.rect("met1", hx - 0.13, gy - 0.125, hx + 0.13, vreg_y[1])
+    return (0.0, vy - 0.15, 1.0, vy + 0.15), (hx - 0.3, vreg_y[0], hx + 0.3, vreg_y[1])
+
+
+def draw_tails(d, st):
+    """Tail rows beside the column: rows 1 to 3 above the axis, ctail (row 4) and rows 5, 6 below."""
+    tail = SIZES["tail"]
+    l, fw = tail["l"], tail["w"] / tail["nf"]
+    x0 = st.tail_x
+    x2 = x0 + st.tail_w
+    rows = []  # (bottom of diff, bar side, drain net)
+    y3 = 0.515
+    y2 = y3 + fw + 1.01
+    y1 = y2 + fw + 1.03
+    for y, side, net in ((y1, "bottom", "tail"), (y2, "top", "tail"), (y3, "bottom", "tail")):
+        rows.append((y, side, net))
+    rows.append((-y3 - fw, "top", "ctail"))
+    rows.append((-y2 - fw, "bottom", "tail"))
+    rows.append((-y1 - fw, "top", "tail"))
+    bars = []
+    for y, side, net in rows:
+        strips = ["vss" if k % 2 == 0 else net for k in range(st.tail_nf + 1)]
+        info = mos(d, x0, y, "n", l, fw, strips, ["nbias"] * st.tail_nf, {"nbias": side},
+                   tracks=[(net, y + 0.2, y + 2.3), ("vss", y + 2.7, y + fw - 0.2)])
+        bars.append(info["bar"]["nbias"])
+        trunk = (x0 + 3.0, x0 + 4.0) if net == "tail" else (x0 + 1.0, x0 + 2.0)
+        cuts(d, "via2", trunk[0], y + 0.2, trunk[1], y + 2.3, 0.2, 0.2, 0.09)
+        cuts(d, "via2", x2 - 2.0, y + 2.7, x2 - 0.5, y + fw - 0.2, 0.2, 0.2, 0.09)
+    taps = [y1 + fw + 0.3, y3 + fw + 0.3, -y3 - fw - 0.71, -y1 - fw - 0.71]
+    for ty in taps:
+        tap(d, x0, ty, x2, ty + 0.41, "p")
+        stack(d, x2 - 2.0, ty + 0.04, x2 - 0.5, ty + 0.37, "met1", "met3", margins={"met2": 0.065})
+    d.rect("met3", x0 + 3.0, -y1 - fw + 0.2, x0 + 4.0, y1 + 2.3)
+    d.rect("met3", x0 + 1.0, -y3 - fw + 0.2, x0 + 2.0, LANES["ctail"][1])
+    d.rect("met3", x2 - 2.0, taps[3], x2 - 0.5, taps[0] + 0.41)
+    nb = x2 + 0.8
+    for bar in bars:
+        d.rect("met1", bar[2] - 0.2, bar[1], nb + 0.3, bar[3])
+    return nb, (taps[0], taps[0] + 0.41)
+
+
+def draw_stage(d, st, bank):
+    """One vco_stage; returns the boxes that the core connects and labels."""
+    ports = {}
+    mirror = db.DCplxTrans(1, 0, True, 0, 0)
+
+    # INPUT PAIR
+    pair = SIZES["pair"]
+    units = ("ABBA" * pair["nf"])[:pair["nf"]]
+    strips, gates = interdigitated(units)
+    strips = rename(strips, {"s": "tail", "dA": "outn", "dB": "outp"})
+    gates = [{"A": "inp", "B": "inn"}.get(g, g) for g in gates]
+    fw = pair["w"] / pair["nf"]
+    tracks = [("outp", TRACK_OUT[0], TRACK_OUT[1]), ("tail", -0.55, 0.55), ("outn", -TRACK_OUT[1], -TRACK_OUT[0])]
+    info = mos(d, st.pair_x, -fw / 2, "nlvt", pair["l"], fw, strips, gates, {"inp": "top", "inn": "bottom"},
+               tracks=tracks)
+    for net in ("inp", "inn"):
+        bar = info["bar"][net]
+        d.rect("met1", 0.0, bar[1], bar[2], bar[3])
+        ports[net] = (0.0, bar[1], 0.5, bar[3])
+    pair_box = (info["x1"], info["x2"])
+    cuts(d, "via2", info["x1"], LANES["tail"][0], info["x2"], 0.55, 0.2, 0.2, 0.085)
+
+    # CROSS PAIR
+    cross = SIZES["cross"]
+    units = ("ABBA" * cross["nf"])[:cross["nf"]]
+    strips, gates = interdigitated(units)
+    strips = rename(strips, {"s": "ctail", "dA": "outp", "dB": "outn"})
+    gates = [{"A": "outn", "B": "outp"}.get(g, g) for g in gates]
+    fw = cross["w"] / cross["nf"]
+    tracks = [("outp", TRACK_OUT[0], TRACK_OUT[1]), ("ctail", -0.55, 0.55), ("outn", -TRACK_OUT[1], -TRACK_OUT[0])]
+    info = mos(d, st.cross_x, -fw / 2, "nlvt", cross["l"], fw, strips, gates, {"outn": "bottom", "outp": "top"},
+               tracks=tracks)
+    for net, sign in (("outp", 1), ("outn", -1)):
+        bar = info["bar"][net]
+        y1, y2 = sorted((sign * TRACK_OUT[1], bar[3] if sign > 0 else bar[1]))
+        d.rect("met2", bar[0], y1, bar[2], y2)
+        cuts(d, "via", bar[0], bar[1], bar[2], bar[3], 0.15, 0.17, (0.1, 0.055))
+    cross_box = (info["x1"], info["x2"])
+    cuts(d, "via2", info["x1"], -0.55, info["x2"], LANES["ctail"][1], 0.2, 0.2, 0.085)
+
+    # drain straps of both pairs up to the buses
+    for x1, x2 in (pair_box, cross_box):
+        for sign in (1, -1):
+            y1, y2 = sorted((sign * TRACK_OUT[0], sign * TRACK_OUT[1]))
+            stack(d, x1 + 0.2, y1, x2 - 0.2, y2, "met2", "met4")
+    d.rect("met3", pair_box[0], LANES["tail"][0], st.tail_x + 4.0, LANES["tail"][1])
+    d.rect("met3", cross_box[0], LANES["ctail"][0], st.tail_x + 2.0, LANES["ctail"][1])
+
+    # substrate taps of both pairs, tied up and down to the banks' vss lines
+    for sign in (1, -1):
+        y1, y2 = sorted((sign * 3.6, sign * 4.01))
+        tap(d, 0.05, y1, cross_box[1], y2, "p")
+        v1, v2 = sorted((sign * 3.7, sign * (st.bank_y + SWITCH_Y - 0.6)))
+        d.rect("met1", 0.05, v1, 0.3, v2)
+
+    # COLUMN
+    # One deep n-well under the three holes, its n-well ring and dividers on vreg.
+    ry, hy = st.ring_y, st.follow_hole[1]
+    d.rect("dnwell", st.ring_x1 + 0.4, -ry + 0.4, st.ring_x2 - 0.4, ry - 0.4)
+    d.rect("nwell", st.ring_x1, -ry, st.hole_x1, ry)
+    d.rect("nwell", st.hole_x2, -ry, st.ring_x2, ry)
+    for sign in (1, -1):
+        for y1, y2 in ((hy, ry), (st.shunt_hole[1], st.follow_hole[0])):
+            d.rect("nwell", st.hole_x1, sign * y1, st.hole_x2, sign * y2)
+    tx1, tx2 = st.hole_x2 + 0.37, st.ring_x2 - 0.37
+    tap(d, tx1, -hy, tx2, hy, "n")
+    for sign in (1, -1):
+        y1, y2 = sorted((sign * (hy + 0.37), sign * (ry - 0.37)))
+        tap(d, st.ring_x1 + 0.37, y1, tx2, y2, "n")
+        b1, b2 = sorted((sign * (hy - 0.2), sign * (hy + 0.5)))
+        d.rect("met1", tx1 + 0.04, b1, tx2 - 0.04, b2)
+        d.rect("nsdm", tx1 - 0.125, b1, tx2 + 0.125, b2)
+
+    # SHUNT HOLE
+    shunt = SIZES["shunt"]
+    n = 2 * shunt["nf"]
+    order = ["outp", "mid", "outn", "mid"]
+    strips = [order[k % 4] for k in range(n + 1)]
+    x0 = (st.hole_x1 + st.hole_x2 - st.shunt_w) / 2
+    fw = shunt["w"] / shunt["nf"]
+    tracks = [("outp", 0.9, TRACK_OUT[1]), ("outn", -TRACK_OUT[1], -0.9)]
+    info = mos(d, x0, -fw / 2, "nlvt", shunt["l"], fw, strips, ["stop"] * n, {"stop": "top"}, tracks=tracks)
+    mid_tap = (-fw / 2 - 0.95, -fw / 2 - 0.39)
+    tap(d, st.hole_x1 + 0.47, mid_tap[0], st.hole_x2 - 0.47, mid_tap[1], "p")
+    for sx in info["strip_x"]["mid"]:
+        d.rect("met1", sx - 0.13, mid_tap[0] + 0.04, sx + 0.13, -fw / 2)
+    for sign in (1, -1):
+        y1, y2 = sorted((sign * TRACK_OUT[0], sign * TRACK_OUT[1]))
+        stack(d, info["x1"] + 0.2, y1, info["x2"] - 0.2, y2, "met2", "met4")
+    bar = info["bar"]["stop"]
+    stop_x = st.ring_x1 - 0.3
+    d.rect("met1", stop_x - 0.2, bar[1], bar[0] + 0.2, bar[3])
+    d.rect("via", stop_x - 0.075, (bar[1] + bar[3]) / 2 - 0.075, stop_x + 0.075, (bar[1] + bar[3]) / 2 + 0.075)
+    stop_y = -(st.ring_y + 0.75)
+    d.rect("met2", stop_x - 0.2, stop_y - 0.2, stop_x + 0.2, bar[3])
+    d.rect("met2", 0.0, stop_y - 0.2, stop_x + 0.2, stop_y + 0.2)
+    ports["stop"] = (0.0, stop_y - 0.2, 0.5, stop_y + 0.2)
+    # middle node: tap up to met4 and out to its resistor beyond the tails
+    mx1 = st.hole_x2 - 1.6
+    stack(d, mx1, mid_tap[0] + 0.04, mx1 + 1.0, mid_tap[1] - 0.04, "met1", "met4",
+          margins={"met2": 0.065, "met3": 0.065})
+    d.rect("met4", mx1, mid_tap[0] + 0.04, st.mid_x + 0.5, mid_tap[1] - 0.04)
+    ports["mid"] = (mx1, mid_tap[0] + 0.04, mx1 + 1.0, mid_tap[1] - 0.04)
+
+    # FOLLOWER HOLES, RG AND TUNING
+    for sign, gate_net in ((1, "gp"), (-1, "gn")):
+        if sign < 0:
+            d.push(mirror)
+        bar = draw_follower(d, st, gate_net)
+        vctrl, vreg = draw_free_corner(d, st, bar, gate_net)
+        if sign < 0:
+            d.pop()
+            vctrl, vreg = mirror_y(vctrl), mirror_y(vreg)
+        ports["vctrl" if sign > 0 else "vctrl_n"] = vctrl
+        ports["vreg" if sign > 0 else "vreg_n"] = vreg
+
+    # BUSES
+    bx1, bx2 = st.bus_x - 1.045, st.bus_x + 1.045
+    for sign, net in ((1, "outp"), (-1, "outn")):
+        y1, y2 = sorted((sign * BUS[0], sign * BUS[1]))
+        d.rect("met4", 0.0, y1, st.hole_x2 - 0.2, y2)
+        cuts(d, "via4", bx1, y1, bx2, y2, 0.8, 0.8, 0.31)
+        v1, v2 = sorted((sign * BUS[0], sign * (st.bank_y + 0.5)))
+        d.rect("met5", bx1, v1, bx2, v2)
+        ports[net] = (0.0, y1, 1.0, y2)
+
+    # TAILS AND THE MIDDLE NODE'S RESISTOR
+    nb, top_tap = draw_tails(d, st)
+    spec = SIZES["mid_res"]
+    heads = resistor(d, st.mid_x, -spec["l"] / 2, spec["w"], spec["l"])
+    low, high = heads
+    d.rect("met4", st.mid_x - 0.5, (low[1] + low[3]) / 2 - 0.5, st.mid_x + 0.5, mid_tap[1] - 0.04)
+    stack(d, st.mid_x - 0.5, (low[1] + low[3]) / 2 - 0.5, st.mid_x + 0.5, (low[1] + low[3]) / 2 + 0.5,
+          "met1", "met4")
+    d.rect("met1", st.mid_x - 0.13, high[1], st.mid_x + 0.13, top_tap[1] - 0.04)
+    d.rect("met1", st.tail_x + st.tail_w - 0.5, top_tap[0] + 0.04, st.channel_x + CHANNEL_PITCH * len(LINE_ORDER) + 0.7, top_tap[1] - 0.04)
+
+    # BANKS
+    d.place(bank, db.DCplxTrans(1, 0, False, st.bank_x, st.bank_y))
+    d.place(bank, db.DCplxTrans(1, 0, True, st.bank_x, -st.bank_y))
+    vss_x = st.channel_x + CHANNEL_PITCH * len(LINE_ORDER) + 0.35
+    for name in LINE_ORDER:
+        cx = st.channel_x + CHANNEL_PITCH * LINE_ORDER.index(name)
+        ly1 = LINE_Y + LINE_ORDER.index(name) * LINE_PITCH
+        top = st.bank_y + ly1 + 0.3
+        for sign in (1, -1):
+            y1, y2 = sorted((sign * (st.bank_y + ly1), sign * top))
+            d.rect("met2", 0.0, y1, cx + 0.3, y2)
+            d.rect("via2", cx - 0.1, y1 + 0.05, cx + 0.1, y2 - 0.05)
+        d.rect("met3", cx - 0.17, -top - 0.1, cx + 0.17, top + 0.1)
+        ports[name] = (cx - 0.17, -0.15, cx + 0.17, 0.15)
+    top = st.bank_y + SWITCH_Y - 0.43
+    for sign in (1, -1):
+        y1, y2 = sorted((sign * (st.bank_y + SWITCH_Y - 0.76), sign * top))
+        end = st.bank_x + COLUMNS * PITCH_X + 0.8
+        d.rect("met1", 0.0, y1, end, y2)
+        stack(d, end - 0.8, y1, end, y2, "met1", "met2", margins={"met1": 0.09})
+        d.rect("met2", end - 0.8, y1, vss_x + 0.3, y2)
+        stack(d, vss_x - 0.3, y1, vss_x + 0.3, y2, "met2", "met3", margins={"met2": 0.065})
+    d.rect("met3", vss_x - 0.3, -top, vss_x + 0.3, top)
+    ports["vss"] = (vss_x - 0.3, -0.3, vss_x + 0.3, 0.3)
+    # tails' vss to the channel
+    stack(d, vss_x - 0.3, top_tap[0] + 0.04, vss_x + 0.3, top_tap[1] - 0.04, "met1", "met3",
+          margins={"met2": 0.065})
+
+    # nbias down the outer side and along the bottom edge
+    nb_y = -(st.bank_y + RES_Y[1] + 1.5)
+    d.rect("met1", nb, nb_y - 0.2, nb + 0.3, 12.5)
+    d.rect("met1", 0.0, nb_y - 0.2, nb + 0.3, nb_y + 0.2)
+    ports["nbias"] = (0.0, nb_y - 0.2, 0.5, nb_y + 0.2)
+    return ports
