@@ -817,3 +817,186 @@ def draw_stage(d, st, bank):
     d.rect("met1", 0.0, nb_y - 0.2, nb + 0.3, nb_y + 0.2)
     ports["nbias"] = (0.0, nb_y - 0.2, 0.5, nb_y + 0.2)
     return ports
+
+
+# CORE
+# Stage i sits left of the centre gap, mirrored; stage q right. The gap carries the ring links,
+# the vctrl spine, the lines that join the stages, and the run and bit inverters under the ring.
+
+HALF_GAP = 7.0
+
+
+def draw_links(d, st, ports):
+    """Ring links across the gap: ip and in straight on met4, qp on met3 and qn on met5 crossed."""
+    inp, inn = ports["inp"], ports["inn"]
+    h = HALF_GAP
+    for sign in (1, -1):
+        # ip (sign 1) and in (sign -1): stage i's bus to stage q's pair gate
+        b1, b2 = sorted((sign * BUS[0], sign * BUS[1]))
+        d.rect("met4", -h - 0.1, b1, 3.5, b2)
+        bar = inp if sign > 0 else inn
+        p1, p2 = sorted((sign * bar[1] if sign > 0 else bar[1], sign * 3.5))
+        p1, p2 = (bar[1], 3.5) if sign > 0 else (-3.5, bar[3])
+        d.rect("met4", 2.5, min(b1, p1), 3.5, max(b2, p2))
+        d.rect("met1", 2.5, bar[1], h + 0.1, bar[3])
+        stack(d, 2.5, p1, 3.5, p2, "met1", "met4")
+
+    # qp: stage q's outp bus down on met3 to stage i's inn gate
+    stack(d, h + 0.1, BUS[0], h + 0.6, BUS[1], "met3", "met4")
+    d.rect("met3", h + 0.1, -5.3, h + 0.6, BUS[1])
+    d.rect("met3", -3.5, -5.3, h + 0.6, -4.5)
+    d.rect("met3", -3.5, -5.3, -2.5, inn[3])
+    d.rect("met1", -h - 0.1, inn[1], -2.5, inn[3])
+    stack(d, -3.5, -3.5, -2.5, inn[3], "met1", "met3")
+
+    # qn: stage q's outn bus up on met5 to stage i's inp gate
+    d.rect("met4", 3.9, -BUS[1], h + 0.1, -BUS[0])
+    cuts(d, "via4", 3.9, -BUS[1], 5.5, -BUS[0], 0.8, 0.8, 0.31)
+    d.rect("met5", 3.9, -BUS[1] - 0.1, 5.5, 5.9)
+    d.rect("met5", -3.6, 4.3, 5.5, 5.9)
+    d.rect("met5", -3.6, inp[1], -2.0, 5.9)
+    d.rect("met1", -h - 0.1, inp[1], -2.0, inp[3])
+    stack(d, -3.6, inp[1], -2.0, inp[1] + 1.6, "met1", "met5")
+
+
+def inverter(d, x, pfet, nfet, net_in, net_out, rows):
+    """pfet above nfet, drains on met2, gates joined in met1; returns the gate pad and the output x."""
+    p_top, n_top, ntap_bottom, ptap_top = rows
+    pf, nf_ = pfet["w"] / pfet["nf"], nfet["w"] / nfet["nf"]
+    ps = ["vreg" if k % 2 == 0 else net_out for k in range(pfet["nf"] + 1)]
+    ns = ["vss" if k % 2 == 0 else net_out for k in range(nfet["nf"] + 1)]
+    p = mos(d, x, p_top - pf, "p", pfet["l"], pf, ps, [net_in] * pfet["nf"], {net_in: "bottom"},
+            tracks=[(net_out, p_top - pf, p_top)])
+    n = mos(d, x, n_top - nf_, "n", nfet["l"], nf_, ns, [net_in] * nfet["nf"], {net_in: "top"},
+            tracks=[(net_out, n_top - nf_, n_top)])
+    pb, nb = p["bar"][net_in], n["bar"][net_in]
+    if pb[1] - nb[3] < 0.6:
+        d.rect("npc", max(pb[0], nb[0]) - 0.04, nb[1] - 0.04, min(pb[2], nb[2]) + 0.04, pb[3] + 0.04)
+    pad = (x - 0.8, nb[1], x - 0.1, pb[3])
+    d.rect("met1", pad[0], pad[1], min(pb[2], nb[2]), pad[3])
+    ox = n["strip_x"][net_out][0]
+    d.rect("met2", ox - 0.15, n_top - nf_, ox + 0.15, p_top - pf + min(pf, 1.0))
+    for sx in p["strip_x"]["vreg"]:
+        d.rect("met1", sx - 0.13, p_top, sx + 0.13, ntap_bottom + 0.1)
+    for sx in n["strip_x"]["vss"]:
+        d.rect("met1", sx - 0.13, ptap_top - 0.1, sx + 0.13, n_top - nf_)
+    return pad, ox
+
+
+def draw_inverters(d, st):
+    """Run and bit inverters in the gap; returns the run input's pad."""
+    def line_top(name):
+        return -(st.bank_y + LINE_Y + LINE_ORDER.index(name) * LINE_PITCH)
+
+    h = HALF_GAP - 0.1
+    p_top, n_top = -22.7, -27.3
+    ntap = (p_top + 0.5, p_top + 0.91)
+    deepest = n_top - SIZES["run_n"]["w"] / SIZES["run_n"]["nf"]
+    ptap = (deepest - 0.71, deepest - 0.3)
+    tallest = SIZES["run_p"]["w"] / SIZES["run_p"]["nf"]
+    d.rect("nwell", -h, p_top - tallest - 0.5, h, ntap[1] + 0.4)
+    tap(d, -h + 0.3, ntap[0], h - 0.3, ntap[1], "n")
+    tap(d, -h + 0.3, ptap[0], h - 0.3, ptap[1], "p")
+    rows = (p_top, n_top, ntap[0] + 0.04, ptap[1] - 0.04)
+
+    # run inverter, its output up to the stop line
+    pad, ox = inverter(d, -5.7, SIZES["run_p"], SIZES["run_n"], "run", "stop", rows)
+    stop_y = -(st.ring_y + 0.75)
+    d.rect("met2", ox - 0.15, p_top - 1.0, ox + 0.15, stop_y + 0.2)
+    run_pad = pad
+
+    # bit inverters: input from its sw line, output to its swb line, both on met3
+    for k in range(4):
+        x = -2.4 + 1.9 * k
+        pad, ox = inverter(d, x, SIZES["bit_p"], SIZES["bit_n"], "sw%d" % k, "swb%d" % k, rows)
+        stack(d, pad[0], pad[1], pad[2], pad[3], "met1", "met3")
+        y_in = line_top("sw%d" % k)
+        ix = (pad[0] + pad[2]) / 2
+        d.rect("met3", pad[0], y_in - 0.35, pad[2], pad[3])
+        d.rect("via2", ix - 0.1, y_in - 0.25, ix + 0.1, y_in - 0.05)
+        y_out = line_top("swb%d" % k)
+        oy = n_top - 0.25
+        d.rect("via2", ox - 0.1, oy - 0.1, ox + 0.1, oy + 0.1)
+        d.rect("met3", ox - 0.17, y_out - 0.35, ox + 0.17, oy + 0.2)
+        d.rect("via2", ox - 0.1, y_out - 0.25, ox + 0.1, y_out - 0.05)
+
+    # vss down to the bottom banks' vss line, vreg up to the gap's vreg line
+    vss_top = -(st.bank_y + SWITCH_Y - 0.76)
+    d.rect("met1", 4.6, vss_top - 0.2, 5.0, ptap[1] - 0.04)
+    vreg_y = -(st.follow_hole[1] + st.ring_y) / 2
+    d.rect("met3", 5.4, ntap[0] + 0.04, 6.0, vreg_y + 0.25)
+    stack(d, 5.4, ntap[0] + 0.04, 6.0, ntap[1] - 0.04, "met1", "met3", margins={"met2": 0.065})
+    d.rect("via2", 5.6, vreg_y - 0.1, 5.8, vreg_y + 0.1)
+    return {"run": run_pad}
+
+
+def draw_core(layout):
+    """Both stages, the gap and the ports; returns the core cell."""
+    bank = layout.create_cell("vco_bank")
+    draw_bank(Draw(layout, bank))
+    stage = layout.create_cell("vco_stage")
+    st = Stage()
+    ports = draw_stage(Draw(layout, stage), st, bank)
+    core = layout.create_cell("vco_core")
+    d = Draw(layout, core)
+    h = HALF_GAP
+    d.place(stage, db.DCplxTrans(1, 180, True, -h, 0))
+    d.place(stage, db.DCplxTrans(1, 0, False, h, 0))
+
+    # lines straight across the gap
+    for name in LINE_ORDER:
+        ly1 = LINE_Y + LINE_ORDER.index(name) * LINE_PITCH
+        for sign in (1, -1):
+            y1, y2 = sorted((sign * (st.bank_y + ly1), sign * (st.bank_y + ly1 + 0.3)))
+            d.rect("met2", -h - 0.1, y1, h + 0.1, y2)
+    for sign in (1, -1):
+        y1, y2 = sorted((sign * (st.bank_y + SWITCH_Y - 0.76), sign * (st.bank_y + SWITCH_Y - 0.43)))
+        d.rect("met1", -h - 0.1, y1, h + 0.1, y2)
+    for name in ("stop", "nbias"):
+        box = ports[name]
+        d.rect("met2" if name == "stop" else "met1", -h - 0.1, box[1], h + 0.1, box[3])
+    for name in ("vctrl", "vctrl_n"):
+        box = ports[name]
+        d.rect("met2", -h - 0.1, box[1], h + 0.1, box[3])
+    d.rect("met2", -0.2, ports["vctrl_n"][1], 0.2, ports["vctrl"][3])
+    for name in ("vreg", "vreg_n"):
+        box = ports[name]
+        for side in (-1, 1):
+            x1, x2 = sorted((side * (h + box[0]), side * (h + box[2])))
+            stack(d, x1, box[1], x2, box[3], "met1", "met2")
+        d.rect("met2", -(h + box[2]), box[1], h + box[2], box[3])
+
+    draw_links(d, st, ports)
+    inv = draw_inverters(d, st)
+
+    # PORTS
+    labels = [("met4", "ip", (-h - 0.05, sum(BUS) / 2)), ("met4", "in", (-h - 0.05, -sum(BUS) / 2)),
+              ("met4", "qp", (h + 0.5, sum(BUS) / 2)), ("met4", "qn", (h + 0.5, -sum(BUS) / 2)),
+              ("met2", "vctrl", (0.0, 0.0)), ("met1", "nbias", (0.0, (ports["nbias"][1] + ports["nbias"][3]) / 2)),
+              ("met2", "vreg", (0.0, (ports["vreg"][1] + ports["vreg"][3]) / 2)),
+              ("met1", "vss", (0.0, -(st.bank_y + SWITCH_Y - 0.6))),
+              ("met1", "run", ((inv["run"][0] + inv["run"][2]) / 2, (inv["run"][1] + inv["run"][3]) / 2))]
+    for k in range(4):
+        ly = LINE_Y + LINE_ORDER.index("sw%d" % k) * LINE_PITCH + 0.15
+        labels.append(("met2", "sw%d" % k, (0.0, -(st.bank_y + ly))))
+    mid = ports["mid"]
+    labels.append(("met4", "mid_i", (-(h + (mid[0] + mid[2]) / 2), (mid[1] + mid[3]) / 2)))
+    labels.append(("met4", "mid_q", (h + (mid[0] + mid[2]) / 2, (mid[1] + mid[3]) / 2)))
+    for layer, name, (x, y) in labels:
+        d.label(layer, name, x, y)
+    return core, st
+
+
+# MAIN
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core, st = draw_core(layout)
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco_core.gds"
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out)
+
+
+if __name__ == "__main__":
+    main()
