@@ -1,8 +1,9 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/jerboa_cal.vvp
 
-.PHONY: all build test pytest signoff thresholds clean
+.PHONY: all build test pytest signoff thresholds layout layout-picture clean
 
 all: build
 	signoff sim signoff/jerboa_iq.toml function --corner tt
@@ -16,6 +17,13 @@ $(VVP): rtl/jerboa_cal.sv rtl/jerboa_cal_cosim.sv rtl/jerboa_cal_thresholds.svh
 
 thresholds:
 	$(PYTHON) scripts/thresholds.py
+
+# klayout.db draws the core; the script also rewrites layout/vco_core_wells.spice
+layout:
+	$(LAYOUT_PYTHON) layout/vco_core.py
+
+layout-picture: layout
+	$(LAYOUT_PYTHON) layout/vco_core.py --picture doc/vco_core_layout.png
 
 test: build pytest signoff
 
