@@ -522,7 +522,8 @@ class Stage:
         self.ring_x2 = self.hole_x2 + RING
         self.shunt_hole = (-3.75, 3.75)
         fw = follow["w"] / follow["nf"]
-        self.follow_hole = (3.75 + DIVIDER, 3.75 + DIVIDER + 0.4 + 0.41 + 0.3 + 2 * fw + 1.03 + 0.3 + 0.41 + 0.45)
+        height = (HOLE_MARGIN - 0.15) + 0.41 + 0.3 + 2 * fw + 1.03 + 0.3 + 0.41 + (HOLE_MARGIN - 0.1)
+        self.follow_hole = (3.75 + DIVIDER, 3.75 + DIVIDER + height)
         self.ring_y = self.follow_hole[1] + RING
         self.tail_x = self.ring_x2 + 0.95
         tail = SIZES["tail"]
@@ -542,7 +543,7 @@ def draw_follower(d, st, gate_net):
     h1 = st.follow_hole[0]
     x1, x2 = st.hole_x1 + 0.47, st.hole_x2 - 0.47
     x0 = (st.hole_x1 + st.hole_x2 - st.follow_w) / 2
-    tap_a = (h1 + 0.4, h1 + 0.81)
+    tap_a = (h1 + HOLE_MARGIN - 0.15, h1 + HOLE_MARGIN + 0.26)
     ya = h1 + 1.11
     yb = ya + fw + 1.03
     tap_b = (yb + fw + 0.3, yb + fw + 0.71)
@@ -889,7 +890,8 @@ def draw_inverters(d, st):
         return -(st.bank_y + LINE_Y + LINE_ORDER.index(name) * LINE_PITCH)
 
     h = HALF_GAP - 0.1
-    p_top, n_top = -22.7, -27.3
+    p_top = -(st.ring_y + 3.22)
+    n_top = p_top - 4.6
     ntap = (p_top + 0.5, p_top + 0.91)
     deepest = n_top - SIZES["run_n"]["w"] / SIZES["run_n"]["nf"]
     ptap = (deepest - 0.71, deepest - 0.3)
