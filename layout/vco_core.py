@@ -544,7 +544,7 @@ def draw_follower(d, st, gate_net):
     x1, x2 = st.hole_x1 + 0.47, st.hole_x2 - 0.47
     x0 = (st.hole_x1 + st.hole_x2 - st.follow_w) / 2
     tap_a = (h1 + HOLE_MARGIN - 0.15, h1 + HOLE_MARGIN + 0.26)
-    ya = h1 + 1.11
+    ya = tap_a[1] + 0.3
     yb = ya + fw + 1.03
     tap_b = (yb + fw + 0.3, yb + fw + 0.71)
     tap(d, x1, tap_a[0], x2, tap_a[1], "p")
