@@ -101,8 +101,9 @@ return within 8 reference cycles takes count 0, and a count of 0 or above the 4.
 | `bench/` | ngspice benches, the start-up command and the quadrature measurement's post script |
 | `jerboa_iq/` | Python: the I/Q phase measurement |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
-| `tests/` | pytest suite; `tests/cases/` holds the synthetic waveforms and their generator |
+| `layout/` | the klayout.db script that draws `vco_core`, and the well junctions it generates |
+| `doc/` | design review, design notes and a picture of the drawn core |
+| `tests/` | pytest suite; `tests/cases/` holds the synthetic waveforms and their generator, `tests/faults/` the planted faults |
 
 ## Commands
 
@@ -113,6 +114,7 @@ Verilog 13 and the SKY130 kit under `$PDK_ROOT` are required too.
 ```
 make          # build the logic for co-simulation, then run function and startup at tt and print their figures
 make test     # pytest suite, then signoff run on every configuration in signoff/
+make layout   # draw vco_core into build/layout/vco_core.gds and rewrite layout/vco_core_wells.spice
 ```
 
 `make test` installs nothing; `.ci/run` installs the Python packages of `requirements.txt` first and then runs
