@@ -1,5 +1,3 @@
-"""Draws the ring core vco_core and writes its well-junction subcircuit."""
-
 import math
 import os
 import sys
@@ -577,7 +575,8 @@ def draw_free_corner(d, st, bar, gate_net):
     rg = SIZES["gate_res"]
     body_x = st.ring_x1 - 0.4 - 2.0 - rg["l"]
     heads = horizontal_resistor(d, body_x, gy, rg["w"], rg["l"])
-    tune_drain = st.ring_x1 - 1.5 - row_width(SIZES["tune"]["nf"], SIZES["tune"]["l"]) + SD / 2 + SD + SIZES["tune"]["l"]
+    tune = SIZES["tune"]
+    tune_drain = st.ring_x1 - 1.5 - row_width(tune["nf"], tune["l"]) + 1.5 * SD + tune["l"]
     d.rect("met1", min((heads[1][0] + heads[1][2]) / 2, tune_drain - 0.3), gy - 0.145, bar[0] + 0.2, gy + 0.145)
 
     # tuning pfet, its n-well merged into the ring
@@ -836,7 +835,6 @@ def draw_links(d, st, ports):
         b1, b2 = sorted((sign * BUS[0], sign * BUS[1]))
         d.rect("met4", -h - 0.1, b1, 3.5, b2)
         bar = inp if sign > 0 else inn
-        p1, p2 = sorted((sign * bar[1] if sign > 0 else bar[1], sign * 3.5))
         p1, p2 = (bar[1], 3.5) if sign > 0 else (-3.5, bar[3])
         d.rect("met4", 2.5, min(b1, p1), 3.5, max(b2, p2))
         d.rect("met1", 2.5, bar[1], h + 0.1, bar[3])
