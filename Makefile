@@ -1,14 +1,15 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/jerboa_cal.vvp
 
 # The benches' own scripts run as python3, so the environment goes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test pytest signoff thresholds crossings mismatch clean
+.PHONY: all build venv test pytest signoff thresholds layout layout-picture crossings mismatch clean
 
-all: build venv
+all: build venv layout
 	signoff sim signoff/jerboa_iq.toml function --corner tt
 	signoff sim signoff/jerboa_iq.toml startup --corner tt
 
@@ -29,12 +30,19 @@ $(VVP): rtl/jerboa_cal.sv rtl/jerboa_cal_cosim.sv rtl/jerboa_cal_thresholds.svh
 thresholds: venv
 	$(PYTHON) scripts/thresholds.py
 
+# klayout.db draws the core; the script also rewrites layout/vco_core_wells.spice
+layout:
+	$(LAYOUT_PYTHON) layout/vco_core.py
+
+layout-picture: layout
+	$(LAYOUT_PYTHON) layout/vco_core.py --picture doc/vco_core_layout.png
+
 test: build venv pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: build venv
+signoff: build venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -44,9 +52,9 @@ clean:
 # CROSSINGS AND MISMATCH (outside CI)
 CROSSINGS := ss_cold_low,ff_hot_3v0_low,ff_hot_3v0_high,ff_cold_high,ss_hot_3v6_high
 
-crossings: build venv
+crossings: build venv layout
 	signoff sim crossings/jerboa_iq.toml function band ldo_loop ldo_startup --corner $(CROSSINGS) --out build/crossings
 	signoff sim crossings/jerboa_iq.toml startup --corner ff_hot_3v0_low --out build/crossings_startup
 
-mismatch: build venv
+mismatch: build venv layout
 	signoff sim signoff/jerboa_iq.toml quadrature --corner tt --samples 100 --out build/mismatch
