@@ -125,7 +125,13 @@ meas tran vreg_high max v(xdut.xanalog.vreg) from=$&t_enable to=$&settle_to
 meas tran vreg_low min v(xdut.xanalog.vreg) from=$&t_enable to=$&settle_to
 meas tran nbias_before avg v(xdut.xanalog.xrail.nbias) from=$&quiet_from to=$&t_enable
 meas tran nbias_low min v(xdut.xanalog.xrail.nbias) from=$&t_enable to=$&settle_to
+meas tran vreg_steady avg v(xdut.xanalog.vreg) from=$&steady_from to=$&steady_to
+meas tran vreg_ripple pp v(xdut.xanalog.vreg) from=$&steady_from to=$&steady_to
 let rail_step = 1000 * max(vreg_high - vreg_before, vreg_before - vreg_low)
+let rail_shift = 1000 * (vreg_steady - vreg_before)
+let rail_ripple = 1000 * vreg_ripple
+echo rail_shift_mv = $&rail_shift
+echo rail_ripple_mvpp = $&rail_ripple
 let bias_droop = 100 * (nbias_before - nbias_low) / nbias_before
 echo rail_step_mv = $&rail_step
 echo nbias_droop_pct = $&bias_droop
