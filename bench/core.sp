@@ -3,10 +3,11 @@ jerboa-iq core: vco_core alone at vreg, codes 0 and 15, zero tune
 
 * SUPPLIES AND REFERENCES
 * vdd is vreg here. The bias block's 3.3 V branches and the regulator's amplifier sink see an ideal 3.3 V.
+* The ring's tails take the filtered nbias_ring, whose bypass follows the core's own run level.
 vrail vreg 0 {vdd}
 vinput vdd3v3 0 3.3
 ibias 0 ibias 100u
-xbias vreg vdd3v3 0 ibias nbias vdd3v3 bias
+xbias vreg vdd3v3 0 ibias run nbias nbias_ring vdd3v3 bias
 
 * TUNE AT ZERO DIFFERENCE
 vtune tune_source 0 0.9
@@ -24,7 +25,7 @@ vhold tune_hold 0 0
 xdrive vreg 0 code0 code1 code2 code3 osc_en tune_hold sw0 sw1 sw2 sw3 run hold code_drive
 
 * CORE AND THE WELL JUNCTIONS ITS EXTRACTION LACKS
-xdut vreg 0 nbias run vctrl sw0 sw1 sw2 sw3 ip in qp qn mid_i mid_q vco_core
+xdut vreg 0 nbias_ring run vctrl sw0 sw1 sw2 sw3 ip in qp qn mid_i mid_q vco_core
 xwells vreg 0 ip in qp qn mid_i mid_q vco_core_wells
 
 * OUTPUT BUFFERS AND MIXER GATES

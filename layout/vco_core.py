@@ -9,7 +9,7 @@ import klayout.db as db
 # w / nf; rows split a device into equal rows of fingers.
 SIZES = {
     "pair": dict(w=60, l=0.25, nf=12),
-    "tail": dict(w=625, l=1.0, nf=125, rows=5),
+    "tail": dict(w=845, l=1.0, nf=169, rows=5),
     "follow": dict(w=160, l=0.5, nf=32, rows=2),
     "tune": dict(w=8, l=0.15, nf=2),
     "cross": dict(w=40, l=0.15, nf=8),
@@ -22,8 +22,8 @@ SIZES = {
     "bit_n": dict(w=0.5, l=0.15, nf=1),
     "gate_res": dict(w=0.69, l=20),
     "mid_res": dict(w=0.35, l=22),
-    "drain_res": dict(w=0.35, l=22),
-    "unit": dict(w=4.1, l=4.1),
+    "drain_res": dict(w=0.35, l=(88, 44, 22, 11)),  # bits 0 to 3
+    "unit": dict(w=4.3, l=4.3),
 }
 BITS = [1, 2, 4, 8]  # units a bit
 
@@ -137,13 +137,14 @@ def licon_column(d, x, y1, y2):
     d.rect("li", x - 0.085, min(ys[0] - 0.165, ms[0] - 0.085), x + 0.085, max(ys[-1] + 0.165, ms[-1] + 0.085))
 
 
-def mos(d, x0, y0, kind, l, fw, strips, gates, bars, tracks=(), track_ext=(0.0, 0.0), implant=True):
+def mos(d, x0, y0, kind, l, fw, strips, gates, bars, tracks=(), track_ext=(0.0, 0.0), implant=True, bar_to=None):
     """One row of fingers with the diff's lower-left corner at (x0, y0).
 
     strips: net of every source or drain strip, left to right (nf + 1).
     gates: net of every finger; None is a dummy, tied to its outer strip.
     bars: side ("top" or "bottom") of each gate net's poly bar.
     tracks: (net, y1, y2) of the met2 straps across the row; vias drop onto the strips of that net.
+    bar_to: x that every poly bar reaches at least, beyond the row's own last finger.
     """
     nf = len(gates)
     assert len(strips) == nf + 1
@@ -172,6 +173,8 @@ def mos(d, x0, y0, kind, l, fw, strips, gates, bars, tracks=(), track_ext=(0.0, 
         fingers = [i for i, g in enumerate(gates) if g == net]
         bx1 = x0 + SD + fingers[0] * pitch
         bx2 = x0 + SD + fingers[-1] * pitch + l
+        if bar_to is not None:
+            bx2 = max(bx2, bar_to)
         if bx2 - bx1 < BAR:
             grow = (BAR - (bx2 - bx1)) / 2
             bx1, bx2 = bx1 - grow, bx2 + grow
@@ -299,19 +302,28 @@ def mim(d, cx, cy, contact, dummy=False, riser=False):
 # Slots of the MIM array: rows 1 and 2 hold the units, the ring around them holds dummies. Every bottom
 # plate's met2 runs up a column gap, under no other plate, to its switch in the row above the array.
 
-PITCH_X = 5.6
-PITCH_Y = 6.1
+# The pitch leaves 1.2 um between bottom plates (capm.2b) and 1.34 um from a capm to the next plate (capm.11).
+PITCH_X = 5.8
+PITCH_Y = 6.3
 COLUMNS = 10
 ROWS = 4
 LOWER_BITS = [0, 1, 1, 2, 2, 2, 2, None]  # row 1, columns 1 to 8; row 2 is all bit 3
 LINE_ORDER = ["sw3", "sw2", "sw1", "sw0", "swb3", "swb2", "swb1", "swb0"]
-SWITCH_Y = 25.1  # bottom of the switch diffs
-LINE_Y = 32.2  # lowest control line
+SWITCH_Y = ROWS * PITCH_Y + 0.7  # bottom of the switch diffs
+LINE_Y = SWITCH_Y + 7.1  # lowest control line
 LINE_PITCH = 0.6
-RES_Y = (38.4, 40.51)  # centre lines of the two resistor rows
-# resistor of each bit: row, left end of the body, which head (0 left, 1 right) meets the bottom plates
-# and the column gap of the switch it meets there
-BANK_RES = {2: (0, 2.6, 1, 4), 3: (0, 30.0, 0, 5), 0: (1, 2.6, 0, 1), 1: (1, 30.0, 0, 3)}
+RES_Y = tuple(LINE_Y + 6.2 + 2.11 * k for k in range(4))  # centre lines of the resistor rows
+RES_SLOTS = (2.6, 30.0)  # left end of the body in each row's two slots
+SEGMENT = 22.0  # longest body a slot holds; a longer resistor is drawn as segments in series
+# Each bit's segments as (row, slot) in series order from the inverted bit's line to the bottom plates,
+# the side of the first segment's head on the line, the x of the met1 lane down to the line (None: straight
+# down from the head), and the column gap of the switch whose drain meets the last head.
+BANK_RES = {
+    0: ([(0, 0), (0, 1), (1, 1), (1, 0)], "left", None, 1),
+    1: ([(2, 1), (2, 0)], "right", 55.2, 2),
+    2: ([(3, 0)], "left", -0.4, 4),
+    3: ([(3, 1)], "right", None, 5),
+}
 
 
 def ledge_pad(d, ledge, contact, x1, x2):
@@ -436,28 +448,37 @@ def draw_bank(d):
 
     # drain resistors: bottom plates through met3, inverted bits down to their lines in met1
     spec = SIZES["drain_res"]
-    for bit, (row, x, b_head, gap) in BANK_RES.items():
-        y = RES_Y[row]
-        heads = horizontal_resistor(d, x, y, spec["w"], spec["l"])
-        head = heads[b_head]
-        hx = (head[0] + head[2]) / 2
-        d.rect("met1", hx - 0.6, y - 0.25, hx + 0.6, y + 0.25)
+    for bit, (chain, side, lane, gap) in BANK_RES.items():
+        length = spec["l"][bit] / len(chain)
+        assert length <= SEGMENT
+        heads = []  # (entry, exit) head boxes of every segment
+        for k, (row, slot) in enumerate(chain):
+            left, right = horizontal_resistor(d, RES_SLOTS[slot], RES_Y[row], spec["w"], length)
+            heads.append((left, right) if side == "left" else (right, left))
+            if k + 1 < len(chain) and chain[k + 1][0] == row:
+                side = "left" if chain[k + 1][1] > slot else "right"
+            else:
+                side = "right" if side == "left" else "left"
+        for (row, _), (_, out), (upper, _), (entry, _) in zip(chain, heads, chain[1:], heads[1:]):
+            ox, ex = (out[0] + out[2]) / 2, (entry[0] + entry[2]) / 2
+            y1, y2 = sorted((RES_Y[row], RES_Y[upper]))
+            d.rect("met1", min(ox, ex) - 0.13, y1 - 0.125, max(ox, ex) + 0.13, y2 + 0.125)
+
+        # last head up to met3 and over to a switch drain of the bit
+        head = heads[-1][1]
+        hx, y = (head[0] + head[2]) / 2, RES_Y[chain[-1][0]]
         stack(d, hx - 0.6, y - 0.25, hx + 0.6, y + 0.25, "met1", "met3")
         dx = min(drains[bit], key=lambda value: abs(value - PITCH_X * gap))
         d.rect("via2", dx - 0.1, SWITCH_Y + 2.5, dx + 0.1, SWITCH_Y + 2.7)
         d.rect("met3", dx - 0.25, SWITCH_Y + 2.4, dx + 0.25, y + 0.25)
         d.rect("met3", min(dx - 0.25, hx - 0.6), y - 0.25, max(dx + 0.25, hx + 0.6), y + 0.25)
 
-        other = heads[1 - b_head]
-        ox = (other[0] + other[2]) / 2
+        # first head down to the inverted bit's line
+        head = heads[0][0]
+        hx, y = (head[0] + head[2]) / 2, RES_Y[chain[0][0]]
+        sx = hx if lane is None else lane
         ly = LINE_Y + LINE_ORDER.index("swb%d" % bit) * LINE_PITCH
-        if bit == 2 or bit == 3:
-            sx = ox
-        elif bit == 0:
-            sx = 27.3
-        else:
-            sx = 54.75
-        d.rect("met1", min(other[0], sx - 0.2), y - 0.125, max(other[2], sx + 0.2), y + 0.125)
+        d.rect("met1", min(head[0], sx - 0.2), y - 0.125, max(head[2], sx + 0.2), y + 0.125)
         d.rect("met1", sx - 0.2, ly, sx + 0.2, y + 0.125)
         d.rect("via", sx - 0.075, ly + 0.075, sx + 0.075, ly + 0.225)
     return (centre[1, 4][3][2] - 0.1, node_bottom, centre[1, 5][3][0] + 0.1, node_bottom + 1.0), lines
@@ -479,6 +500,12 @@ CHANNEL_PITCH = 0.7
 
 def row_width(nf, l):
     return nf * l + (nf + 1) * SD
+
+
+def split_rows(nf, rows):
+    """Fingers of each row, the longer rows first."""
+    base, extra = divmod(nf, rows)
+    return [base + 1 if k < extra else base for k in range(rows)]
 
 
 def interdigitated(units):
@@ -525,12 +552,12 @@ class Stage:
         self.ring_y = self.follow_hole[1] + RING
         self.tail_x = self.ring_x2 + 0.95
         tail = SIZES["tail"]
-        self.tail_nf = tail["nf"] // tail["rows"]
-        self.tail_w = row_width(self.tail_nf, tail["l"])
+        self.tail_rows = split_rows(tail["nf"], tail["rows"])
+        self.tail_w = row_width(max(self.tail_rows), tail["l"])
         self.mid_x = self.tail_x + self.tail_w + 3.0
         self.channel_x = self.mid_x + 2.0
         self.bus_x = (self.hole_x1 + self.hole_x2) / 2
-        self.bank_x = self.bus_x - 28.0
+        self.bank_x = self.bus_x - COLUMNS * PITCH_X / 2
         self.bank_y = self.ring_y + 2.5
 
 
@@ -615,20 +642,22 @@ def draw_tails(d, st):
     l, fw = tail["l"], tail["w"] / tail["nf"]
     x0 = st.tail_x
     x2 = x0 + st.tail_w
-    rows = []  # (bottom of diff, bar side, drain net)
+    assert SIZES["ctail"]["w"] / SIZES["ctail"]["nf"] == fw
     y3 = 0.515
     y2 = y3 + fw + 1.01
     y1 = y2 + fw + 1.03
-    for y, side, net in ((y1, "bottom", "tail"), (y2, "top", "tail"), (y3, "bottom", "tail")):
-        rows.append((y, side, net))
-    rows.append((-y3 - fw, "top", "ctail"))
-    rows.append((-y2 - fw, "bottom", "tail"))
-    rows.append((-y1 - fw, "top", "tail"))
+    fingers = list(st.tail_rows)
+    rows = [(y1, "bottom", "tail"), (y2, "top", "tail"), (y3, "bottom", "tail"), (-y3 - fw, "top", "ctail"),
+            (-y2 - fw, "bottom", "tail"), (-y1 - fw, "top", "tail")]  # (bottom of diff, bar side, drain net)
     bars = []
     for y, side, net in rows:
-        strips = ["vss" if k % 2 == 0 else net for k in range(st.tail_nf + 1)]
-        info = mos(d, x0, y, "n", l, fw, strips, ["nbias"] * st.tail_nf, {"nbias": side},
-                   tracks=[(net, y + 0.2, y + 2.3), ("vss", y + 2.7, y + fw - 0.2)])
+        nf = SIZES["ctail"]["nf"] if net == "ctail" else fingers.pop(0)
+        strips = ["vss" if k % 2 == 0 else net for k in range(nf + 1)]
+        # Rows share gate bands, so every bar spans the longest row and their contacts coincide.
+        info = mos(d, x0, y, "n", l, fw, strips, ["nbias"] * nf, {"nbias": side},
+                   tracks=[(net, y + 0.2, y + 2.3), ("vss", y + 2.7, y + fw - 0.2)], bar_to=x2 - SD)
+        # a shorter row's vss strap runs on to the vss column at the right end
+        d.rect("met2", info["x2"], y + 2.7, x2, y + fw - 0.2)
         bars.append(info["bar"]["nbias"])
         trunk = (x0 + 3.0, x0 + 4.0) if net == "tail" else (x0 + 1.0, x0 + 2.0)
         cuts(d, "via2", trunk[0], y + 0.2, trunk[1], y + 2.3, 0.2, 0.2, 0.09)
@@ -812,7 +841,7 @@ def draw_stage(d, st, bank):
           margins={"met2": 0.065})
 
     # nbias down the outer side and along the bottom edge
-    nb_y = -(st.bank_y + RES_Y[1] + 1.5)
+    nb_y = -(st.bank_y + RES_Y[-1] + 1.5)
     d.rect("met1", nb, nb_y - 0.2, nb + 0.3, 12.5)
     d.rect("met1", 0.0, nb_y - 0.2, nb + 0.3, nb_y + 0.2)
     ports["nbias"] = (0.0, nb_y - 0.2, 0.5, nb_y + 0.2)
