@@ -63,6 +63,77 @@ CML buffers and divider
   a 0.95 V input common mode the tail node sits at 0.1 to 0.2 V and the buffers run at 1.6 to 1.8 mA instead
   of 2 mA. The swing margin is large, so this stays for now.
 
+Re-centring for the drawn core
+------------------------------
+
+- **Well junctions pulled the band down.** The followers' isolated p-wells sit on the ring nodes, and the kit's
+  p-well to deep n-well junction adds about 70 to 90 fF a node. With an estimate of 250 um2 and 66 um a well,
+  f(0) at ss_hot fell to 2.45 GHz (scratch deck, schematic). Followers of 160 um and shunt switches of 50 um
+  brought it back to 2.62 GHz, with the ring still stopped at ss_cold (0.06 mVpp after 10 ns).
+- **Kit junction stalled the timestep.** The kit's pw2dn subcircuit carries a 3.6 Ohm series resistance at
+  these areas, which makes a node with a time constant under a picosecond; a 2 ns transient of the analog top
+  did not finish in 150 s, against 4 s with plain capacitors. The well junctions use the kit's card without
+  series resistance (``sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor``), whose corner multipliers
+  ``circuit/pw2dn_corner.spice`` takes from the combined models' junction parameter. The two cards agree
+  within 0.1% at tt (0.382 fF/um2 and 0.374 fF/um at zero bias). The deep n-well's own junction to the
+  substrate (ps2dn) stalls the same way; it sits on vreg beside 5 pF and is left to the extraction.
+- **Extracted core 14% slow.** The drawn wiring, straps and MIM fringe put about 172 fF on each ring node at
+  tt against a 10 fF estimate, so f(0) at ss_hot was 2.30 GHz on the extracted core alone (core bench), under
+  the 2.50 GHz that coverage needs. A schematic with 160 fF added a node stood in for the extraction while
+  re-centring: 3.0 mA tails gave 2.40 GHz, 3.5 mA 2.60 GHz but f(15) at ff_cold 2.44 GHz, a 0.7 mA cross-pair
+  tail more swing but 2.32 GHz. The ring now has 3.4 mA tails and 4.3 um bank units (2.56 GHz at ss_hot and
+  2.31 GHz at ff_cold on that stand-in), and the output buffers' loads went from 0.45 to 0.55 kOhm, since the
+  swing at the mixer gates at code 15 and ff_cold had fallen to 774 mVpp (843 mVpp after).
+- **Off bank drains floated.** An off switch's drain had no DC path, so code 0 depended on the drains' history.
+  Each bit's drain now has a res_high_po to the inverted bit, 80 kOhm for bit 0 and halved for each bit, so
+  every drain settles in about 3.3 ns and carries no current while its switch is on. A uniform 20 kOhm left
+  bit 3 at 6.6 ns.
+- **Shunt middle node floated** at 0.9 to 1.0 V while the ring ran. A 20 kOhm res_high_po to vss holds it,
+  and the switched-on devices override it while the ring is stopped.
+
+Repairs of the first cut
+------------------------
+
+- **Tuning converter tuned on the common mode** (441 MHz/V at tt, 73% of the differential gain). A pfet
+  mirror folds the tune_n drain current onto vctrl, so the common mode cancels, and a degenerated lvt sink
+  from a filtered 7/12 tap of vreg sets the zero-tune current. An l = 0.15 pair left a ratio of 0.06 to 0.09,
+  because its drains sit 0.25 V apart; l = 0.25 gives 0.025 to 0.045 (band scratch deck at code 8,
+  schematic). Mirror tails from nbias put 22 nV/rtHz on vctrl and sat within 11 to 70 mV of triode, so the
+  tails stay resistors. While hold is asserted, transmission gates disconnect the pins and both gates sit at
+  vreg/2. The converter now draws 417 uA at tt.
+- **Divider free-ran with the ring stopped** (up to 620 MHz at ff_cold). With ip = in the stage-1 latches
+  self-oscillate on a zero clock. div16 has a run port, and a 1 um lvt park device beside each stage-1 clock
+  transistor holds the master and lets the slave track while run is low, with no tail switched. 3 um park
+  devices cost 20 mV of input sensitivity.
+- **Divide ratio 2 to 6 at ff, 3.0 V, 85 C, low passives, code 15** (1.99 GHz). The pre-buffer's gain there
+  was 0.9, so a 0.39 V ring swing became a 0.35 V clock that could not steer the stage-1 clock pairs. The
+  pre-buffer's loads went to 1.8 kOhm (gain about 2), with a 0.8 kOhm shared resistor that keeps its output
+  near 1.0 V, and the stage-1 latch loads to 1.8 kOhm. The ratio is 16 at codes 0, 8 and 15 at every corner
+  and crossing (whole analog circuit, schematic).
+- **Bias noise set the phase noise.** The reference diode's noise (11.8 nV/rtHz at 1 MHz at tt, ``.noise``,
+  schematic) reached every tail, and the ring moves 9.65 GHz/V with its tail bias (two 30 ns transients at
+  100 and 102 uA of bench current), so L = K^2 S_v / (2 df^2) gave -81.9 dBc/Hz from that term alone. The
+  ring's tails now sit behind a 100 kOhm and 60 pF low-pass in the bias block, which leaves 1.07 nV/rtHz at
+  1 MHz, resistor included, and -102.7 dBc/Hz: 16 dB under the ring's own -86.8 dBc/Hz. While the ring is
+  stopped an nfet bypasses the resistor, so the filter settles with the reference diode long before reset
+  release and opens only when the ring starts. vctrl carries 8.6 nV/rtHz at 1 MHz at tt (tune_vi alone with
+  its 1 kOhm sources, schematic); with the first cut's 1.3 GHz/V that is about -102 dBc/Hz.
+- **Regulator rejection against start-up peak.** A 1.8 pF Miller capacitor ties the pass gate to vreg, so
+  the 3.3 V ripple appears across the pass device's gate and source: -32.3 dB at ss_hot. 0.8 pF gave -39.4 dB
+  there but a 2.04 V peak at ff_cold on the 1 us ramp, over the 1.98 V limit; a 320 uA amplifier tail made the
+  peak worse (2.01 V). 1.25 pF gives -35.5 dB at ss_hot and a 1.95 V peak at ff_cold (``signoff sim`` of
+  ldo_loop and ldo_startup, schematic). The gain margin is 19.9 dB at tt, at the first -180 degree crossing
+  near 560 MHz.
+- **ldo_startup with the real load.** With the divider static under reset, both ramps now load the regulator
+  with the 1.8 V domain itself, and the stand-in mirrors and their 20 pF estimate are gone. The 10 ms ramp runs
+  in seconds because nothing in the domain switches.
+- **Quadrature measurement miscounted periods on noise.** At the bench's 2 ps sampling, 5% rms noise near a
+  zero crossing made extra rising crossings; a synthetic 87 degree pair read -145.8 degrees at 4.7 GHz. A
+  crossing now counts only after the signal has fallen below a quarter of its amplitude; the same case reads
+  87.07 degrees (``tests/cases/iq_87_noisy.txt``).
+- **pip refused the system Python** on a distribution's python3. The Makefile makes a virtual environment in
+  ``build/venv`` and puts it first on the path, so the benches' python3 is the environment's.
+
 Open design targets
 -------------------
 

@@ -118,3 +118,74 @@ Second review
      - ``function`` runs code 8 and the code on which 2.44 GHz lands at the corner (estimated from the code-8
        frequency with the design bank law) and reports the lower swing.
      - ``function`` at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was run at its corners and at the crossings with short scratch decks, and the findings below
+came out of those runs. Each has a fix and the run or test that shows it. Figures are from the schematic
+unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+@T_ROWS@
+
+Review of the plan after the first cut
+--------------------------------------
+
+A second review of the revised plan worked cases by hand from the specification and the plan. Its five
+findings, in our words:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - high
+     - Magic extracts a p-well over deep n-well as 0.12 fF/um^2 of area only, about a third of the kit's
+       junction. With the schematic's estimate dropped at layout, the extracted core would look 7% faster than
+       the junction-loaded ring runs.
+     - ``layout/vco_core.py`` writes ``layout/vco_core_wells.spice`` from each drawn well's area and
+       perimeter: the kit's junction less the part that Magic extracts, beside ``vco_core`` in the analog top
+       and in the core bench.
+     - ``band`` at every corner on the extracted core (``f0_ghz`` at ss_hot, ``f15_ghz`` at ff_cold);
+       ``calibrated_centre`` is pending with the model bench.
+   * - V2
+     - high
+     - A cal_fail rule on the last count alone flags every right search that ends on code 0, since the last
+       trial there is code 1, whose count is always under the target.
+     - cal_fail judges the frequency implied at the final code, with the code-1 count scaled by the step at
+       code 0.
+     - Pending with the logic repairs and the logic bench.
+   * - V3
+     - high
+     - Half of a 4.6% step, one count of the single-edge 32-cycle window and the model's 1% add up to 4.1%,
+       over the 4% limit.
+     - Both div_clk edges are counted in the 32-cycle window (0.41% a count, 9-bit count); the model is
+       designed for 0.5%.
+     - Pending with the logic repairs and the model bench. The largest step at the landing codes is printed by
+       ``band`` (``largest_step_pct``).
+   * - V4
+     - medium
+     - A phase-noise bench with one run a phase at fine steps overruns the CI time.
+     - All injections in one settled run against one reference run with the same zero-charge source, the
+       ngspice runs in parallel, the step fixed by a pilot run.
+     - Pending with the phase_noise bench.
+   * - V5
+     - medium
+     - Trimming the two settle cycles opens the first window before the div_clk domain leaves reset at
+       ss_hot, and the first count comes out short.
+     - The two settle cycles stay.
+     - ``startup`` at every corner (``count_error``).
