@@ -4,10 +4,19 @@
 .include bench_sources.spice
 
 * CONTROLS AT THE LOGIC RAIL
-vcode0 code0 0 {vdig * (floor(code / 1) - 2 * floor(code / 2))}
-vcode1 code1 0 {vdig * (floor(code / 2) - 2 * floor(code / 4))}
-vcode2 code2 0 {vdig * (floor(code / 4) - 2 * floor(code / 8))}
-vcode3 code3 0 {vdig * floor(code / 8)}
+* The code steps from code_start to code at 2 ns where a bench sets code_start, so that bank drains can start
+* from an earlier code.
+.param code_start = -1
+.func first_code(c, s) {s < 0 ? c : s}
+.func code_bit(c, d) {floor(c / d) - 2 * floor(c / (2 * d))}
+vcode0 code0 0 pwl(0 {vdig * code_bit(first_code(code, code_start), 1)} 2n {vdig * code_bit(first_code(code, code_start), 1)}
++ 2.1n {vdig * code_bit(code, 1)})
+vcode1 code1 0 pwl(0 {vdig * code_bit(first_code(code, code_start), 2)} 2n {vdig * code_bit(first_code(code, code_start), 2)}
++ 2.1n {vdig * code_bit(code, 2)})
+vcode2 code2 0 pwl(0 {vdig * code_bit(first_code(code, code_start), 4)} 2n {vdig * code_bit(first_code(code, code_start), 4)}
++ 2.1n {vdig * code_bit(code, 4)})
+vcode3 code3 0 pwl(0 {vdig * code_bit(first_code(code, code_start), 8)} 2n {vdig * code_bit(first_code(code, code_start), 8)}
++ 2.1n {vdig * code_bit(code, 8)})
 venable osc_en 0 {vdig}
 vhold tune_hold 0 0
 

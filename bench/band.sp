@@ -4,23 +4,6 @@ jerboa-iq band: codes 0, 8 and 15 with tune at -0.4, 0 and +0.4 V, divide ratio,
 .param code = 0
 .param tune = 0
 
-* BANK DRAIN START
-* Off drains start at drain_start and on drains at 0 V. At drain_start = 1.8 the start is the operating
-* point; one run at code 0 starts them at 0 V, as after a kick or a fast rail ramp.
-.param drain_start = 1.8
-.param bit0 = {floor(code / 1) - 2 * floor(code / 2)}
-.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
-.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
-.param bit3 = {floor(code / 8)}
-.ic v(xdut.xrail.xcore.xi.xbank_p.b0)={drain_start * (1 - bit0)} v(xdut.xrail.xcore.xi.xbank_n.b0)={drain_start * (1 - bit0)}
-.ic v(xdut.xrail.xcore.xq.xbank_p.b0)={drain_start * (1 - bit0)} v(xdut.xrail.xcore.xq.xbank_n.b0)={drain_start * (1 - bit0)}
-.ic v(xdut.xrail.xcore.xi.xbank_p.b1)={drain_start * (1 - bit1)} v(xdut.xrail.xcore.xi.xbank_n.b1)={drain_start * (1 - bit1)}
-.ic v(xdut.xrail.xcore.xq.xbank_p.b1)={drain_start * (1 - bit1)} v(xdut.xrail.xcore.xq.xbank_n.b1)={drain_start * (1 - bit1)}
-.ic v(xdut.xrail.xcore.xi.xbank_p.b2)={drain_start * (1 - bit2)} v(xdut.xrail.xcore.xi.xbank_n.b2)={drain_start * (1 - bit2)}
-.ic v(xdut.xrail.xcore.xq.xbank_p.b2)={drain_start * (1 - bit2)} v(xdut.xrail.xcore.xq.xbank_n.b2)={drain_start * (1 - bit2)}
-.ic v(xdut.xrail.xcore.xi.xbank_p.b3)={drain_start * (1 - bit3)} v(xdut.xrail.xcore.xi.xbank_n.b3)={drain_start * (1 - bit3)}
-.ic v(xdut.xrail.xcore.xq.xbank_p.b3)={drain_start * (1 - bit3)} v(xdut.xrail.xcore.xq.xbank_n.b3)={drain_start * (1 - bit3)}
-
 .control
 set num_threads=1
 set freq_list = ( )
@@ -92,9 +75,10 @@ foreach code_value 8 1
 end
 
 * OFF DRAINS STARTED AT 0 V, CODE 0
+* Code 15 holds every drain at 0 V until 2 ns, then the bank steps to code 0.
 alterparam code = 0
 alterparam tune = 0
-alterparam drain_start = 0
+alterparam code_start = 15
 reset
 save v(outi_p) v(outi_n)
 tran 2p 30n 0 4p
@@ -103,7 +87,7 @@ meas tran rise_a when outi=0 td=20n rise=1
 meas tran rise_b when outi=0 td=20n rise=11
 let freq = 10 / (rise_b - rise_a)
 set freq_list = ( $freq_list $&freq )
-alterparam drain_start = 1.8
+alterparam code_start = -1
 
 * TUNE COMMON MODE, CODE 8
 * Order: common mode 0.8 and 1.0 V at zero differential, then -0.1 and +0.1 V differential at 0.9 V.

@@ -1,13 +1,14 @@
 * NODE COPIES
-* Replicas driven by copies of stage i's node voltages give the model's vdsat on an extracted netlist too,
-* where the core's own devices are renumbered. Their sizes must follow vco_stage.
+* Replicas driven by copies of stage i's node voltages give the model's vdsat on the extracted netlist, where
+* the core's own devices are renumbered. The core's inner nets carry the extraction's flat names (xi_tail),
+* so this bench runs on the drawn core only. Their sizes must follow vco_stage.
 epair_p_d rp_pd 0 xdut.xrail.in 0 1
 epair_p_g rp_pg 0 xdut.xrail.qn 0 1
 epair_n_d rp_nd 0 xdut.xrail.ip 0 1
 epair_n_g rp_ng 0 xdut.xrail.qp 0 1
-etail rp_tail 0 xdut.xrail.xcore.xi.tail 0 1
-efollow_p_g rf_pg 0 xdut.xrail.xcore.xi.gp 0 1
-efollow_n_g rf_ng 0 xdut.xrail.xcore.xi.gn 0 1
+etail rp_tail 0 xdut.xrail.xcore.xi_tail 0 1
+efollow_p_g rf_pg 0 xdut.xrail.xcore.xi_gp 0 1
+efollow_n_g rf_ng 0 xdut.xrail.xcore.xi_gn 0 1
 evreg rf_vreg 0 xdut.vreg 0 1
 enbias rt_g 0 xdut.xrail.nbias_ring 0 1
 
