@@ -491,7 +491,8 @@ def draw_bank(d):
 
 BUS = (1.0, 2.5)  # met4 ring-node bus above the axis, mirrored below
 LANES = {"tail": (0.15, 0.7), "ctail": (-0.7, -0.15)}  # met3
-TRACK_OUT = (1.2, 2.3)  # met2 drain straps of the middle row, mirrored below
+TRACK_OUT = (1.85, 2.3)  # met2 drain straps of the middle row, narrow since they cross the other drains
+FOLLOW_STRAP = 1.0  # reach of a follower's met2 strap into its row
 DIVIDER = 1.0
 HOLE_MARGIN = 0.55
 RING = 1.43  # n-well ring beyond a hole: 1.03 inside the deep n-well, 0.4 outside
@@ -577,12 +578,15 @@ def draw_follower(d, st, gate_net):
     strips = ["out" if k % 2 == 0 else "vreg" for k in range(st.follow_nf + 1)]
     gates = [gate_net] * st.follow_nf
     vreg_ext = (0.0, st.ring_x2 - 0.4 - (x0 + st.follow_w))
+    # The out and vreg straps each cross the other net's strips, so they are kept short and far apart.
+    out_a, vreg_a = (tap_a[0] + 0.04, ya + FOLLOW_STRAP), (ya + fw - 0.2 - FOLLOW_STRAP, ya + fw - 0.2)
+    vreg_b, out_b = (yb + 0.2, yb + 0.2 + FOLLOW_STRAP), (yb + fw - FOLLOW_STRAP, tap_b[1] - 0.04)
     mos(d, x0, ya, "nlvt", l, fw, strips, gates, {gate_net: "top"},
-        tracks=[("out", tap_a[0] + 0.04, ya + 2.3), ("vreg", ya + 2.7, ya + fw - 0.2)], track_ext=vreg_ext)
+        tracks=[("out", out_a[0], out_a[1]), ("vreg", vreg_a[0], vreg_a[1])], track_ext=vreg_ext)
     info = mos(d, x0, yb, "nlvt", l, fw, strips, gates, {gate_net: "bottom"},
-               tracks=[("vreg", yb + 0.2, yb + 2.3), ("out", yb + 2.7, tap_b[1] - 0.04)], track_ext=vreg_ext)
+               tracks=[("vreg", vreg_b[0], vreg_b[1]), ("out", out_b[0], out_b[1])], track_ext=vreg_ext)
     # vreg tracks reach over the ring's right tap; out tracks over the well taps
-    for ty1, ty2 in ((ya + 2.7, ya + fw - 0.2), (yb + 0.2, yb + 2.3)):
+    for ty1, ty2 in (vreg_a, vreg_b):
         d.rect("met2", x0, ty1, st.ring_x2 - 0.4, ty2)
         cuts(d, "via", st.hole_x2 + 0.41, ty1, st.ring_x2 - 0.41, ty2, 0.15, 0.17, 0.085)
     for ty1, ty2 in (tap_a, tap_b):
@@ -590,7 +594,7 @@ def draw_follower(d, st, gate_net):
         cuts(d, "via", x0, ty1 + 0.04, x0 + st.follow_w, ty2 - 0.04, 0.15, 0.17, 0.085)
     # out tracks up to the met5 bus
     bx1, bx2 = st.bus_x - 1.045, st.bus_x + 1.045
-    for ty1, ty2 in ((tap_a[0] + 0.04, ya + 2.3), (yb + 2.7, tap_b[1] - 0.04)):
+    for ty1, ty2 in (out_a, out_b):
         stack(d, bx1, ty1, bx2, ty2, "met2", "met5")
     bar = info["bar"][gate_net]
     return bar
@@ -755,7 +759,7 @@ def draw_stage(d, st, bank):
     strips = [order[k % 4] for k in range(n + 1)]
     x0 = (st.hole_x1 + st.hole_x2 - st.shunt_w) / 2
     fw = shunt["w"] / shunt["nf"]
-    tracks = [("outp", 0.9, TRACK_OUT[1]), ("outn", -TRACK_OUT[1], -0.9)]
+    tracks = [("outp", TRACK_OUT[0], TRACK_OUT[1]), ("outn", -TRACK_OUT[1], -TRACK_OUT[0])]
     info = mos(d, x0, -fw / 2, "nlvt", shunt["l"], fw, strips, ["stop"] * n, {"stop": "top"}, tracks=tracks)
     mid_tap = (-fw / 2 - 0.95, -fw / 2 - 0.39)
     tap(d, st.hole_x1 + 0.47, mid_tap[0], st.hole_x2 - 0.47, mid_tap[1], "p")
