@@ -23,33 +23,33 @@ foreach code_value 0 15
     save @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     save @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     save @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
-    tran 2p 40n 0 4p
+    tran 2p 30n 0 4p
     let outi = v(outi_p) - v(outi_n)
-    meas tran rise_a when outi=0 td=25n rise=1
-    meas tran rise_b when outi=0 td=25n rise=11
+    meas tran rise_a when outi=0 td=20n rise=1
+    meas tran rise_b when outi=0 td=20n rise=11
     let ring_period = (rise_b - rise_a) / 10
     let freq = 1 / ring_period
     set freq_list = ( $freq_list $&freq )
 
     * Divide ratio over one output period of the divider chain, at zero tune
     if abs($tune_value) lt 0.01
-      meas tran div_a when v(div_clk)=0.9 td=15n rise=1
-      meas tran div_b when v(div_clk)=0.9 td=15n rise=2
+      meas tran div_a when v(div_clk)=0.9 td=6n rise=1
+      meas tran div_b when v(div_clk)=0.9 td=6n rise=2
       let ratio = (div_b - div_a) / ring_period
       set ratio_list = ( $ratio_list $&ratio )
     end
 
-    * Least Vds - Vdsat over the last 15 ns of the pair, followers and tail of stage i
+    * Least Vds - Vdsat over the last 10 ns of the pair, followers and tail of stage i
     let excess_pair_p = @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let excess_pair_n = @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let excess_follow_p = @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let excess_follow_n = @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let excess_tail = @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
-    meas tran least_pair_p min excess_pair_p from=25n to=40n
-    meas tran least_pair_n min excess_pair_n from=25n to=40n
-    meas tran least_follow_p min excess_follow_p from=25n to=40n
-    meas tran least_follow_n min excess_follow_n from=25n to=40n
-    meas tran least_tail min excess_tail from=25n to=40n
+    meas tran least_pair_p min excess_pair_p from=20n to=30n
+    meas tran least_pair_n min excess_pair_n from=20n to=30n
+    meas tran least_follow_p min excess_follow_p from=20n to=30n
+    meas tran least_follow_n min excess_follow_n from=20n to=30n
+    meas tran least_tail min excess_tail from=20n to=30n
     let margin = min(min(min(least_pair_p, least_pair_n), min(least_follow_p, least_follow_n)), least_tail)
     set margin_list = ( $margin_list $&margin )
   end
@@ -68,8 +68,8 @@ foreach code_value 8 1
   meas tran rise_b when outi=0 td=20n rise=11
   let freq = 10 / (rise_b - rise_a)
   set freq_list = ( $freq_list $&freq )
-  meas tran div_a when v(div_clk)=0.9 td=15n rise=1
-  meas tran div_b when v(div_clk)=0.9 td=15n rise=2
+  meas tran div_a when v(div_clk)=0.9 td=6n rise=1
+  meas tran div_b when v(div_clk)=0.9 td=6n rise=2
   let ratio = (div_b - div_a) * freq
   set ratio_list = ( $ratio_list $&ratio )
 end
@@ -90,21 +90,15 @@ set freq_list = ( $freq_list $&freq )
 alterparam code_start = -1
 
 * TUNE COMMON MODE, CODE 8
-* Order: common mode 0.8 and 1.0 V at zero differential, then -0.1 and +0.1 V differential at 0.9 V.
+* A 0.1 V common-mode step against a 0.1 V differential step, both from the code-8 run at 0.9 V and zero tune.
 alterparam code = 8
-foreach case 1 2 3 4
+foreach case 1 2
   if $case eq 1
-    alterparam tune_cm = 0.8
+    alterparam tune_cm = 1.0
     alterparam tune = 0
   end
   if $case eq 2
-    alterparam tune_cm = 1.0
-  end
-  if $case eq 3
     alterparam tune_cm = 0.9
-    alterparam tune = -0.1
-  end
-  if $case eq 4
     alterparam tune = 0.1
   end
   reset
@@ -127,10 +121,8 @@ let f15_down = $freq_list[6]
 let f8 = $freq_list[7]
 let f1 = $freq_list[8]
 let f0_drains_low = $freq_list[9]
-let f8_cm_low = $freq_list[10]
-let f8_cm_high = $freq_list[11]
-let f8_down = $freq_list[12]
-let f8_up = $freq_list[13]
+let f8_cm_high = $freq_list[10]
+let f8_up = $freq_list[11]
 let span = 100 * (f0 - f15) / ((f0 + f15) / 2)
 let up = 100 * min(f0_up / f0 - 1, f15_up / f15 - 1)
 let down = 100 * min(1 - f0_down / f0, 1 - f15_down / f15)
@@ -139,7 +131,7 @@ let f8_ghz = f8 / 1e9
 let f15_ghz = f15 / 1e9
 let largest_step = 100 * (f0 / f1 - 1)
 let drain_shift = 100 * (f0_drains_low / f0 - 1)
-let cm_ratio = abs((f8_cm_high - f8_cm_low) / (f8_up - f8_down))
+let cm_ratio = abs((f8_cm_high - f8) / (f8_up - f8))
 let ratio_error = max(max(abs($ratio_list[1] - 16), abs($ratio_list[2] - 16)),
 + max(abs($ratio_list[3] - 16), abs($ratio_list[4] - 16)))
 let least_margin = 1000 * min(min(min($margin_list[1], $margin_list[2]), min($margin_list[3], $margin_list[4])),

@@ -17,4 +17,4 @@ xrep_pair_p rp_pd rp_pg rp_tail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 
 xrep_pair_n rp_nd rp_ng rp_tail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67
 xrep_follow_p rf_vreg rf_pg rp_nd rp_nd sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=178 ps=178
 xrep_follow_n rf_vreg rf_ng rp_pd rp_pd sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=178 ps=178
-xrep_tail rp_tail rt_g 0 0 sky130_fd_pr__nfet_01v8 w=845 l=1 nf=169 ad=245 as=245 pd=944 ps=944
+xrep_tail rp_tail rt_g 0 0 sky130_fd_pr__nfet_01v8 w=750 l=1 nf=150 ad=217.5 as=217.5 pd=837 ps=837

@@ -3,7 +3,7 @@
 * INPUT PAIR AND TAIL
 xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67 ; l=0.25 for lower gds
 xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=845 l=1 nf=169 ad=245 as=245 pd=944 ps=944 ; 3.4 mA, sets the band against the drawn wiring
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=750 l=1 nf=150 ad=217.5 as=217.5 pd=837 ps=837 ; 3.0 mA; 3.4 mA left a common-mode relaxation from a kick
 
 * ACTIVE-INDUCTOR LOADS
 * The followers sit in their own p-well with the body at the source. With the body at vss, gmb and the

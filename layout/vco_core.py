@@ -9,7 +9,7 @@ import klayout.db as db
 # w / nf; rows split a device into equal rows of fingers.
 SIZES = {
     "pair": dict(w=60, l=0.25, nf=12),
-    "tail": dict(w=845, l=1.0, nf=169, rows=5),
+    "tail": dict(w=750, l=1.0, nf=150, rows=5),
     "follow": dict(w=160, l=0.5, nf=32, rows=2),
     "tune": dict(w=8, l=0.15, nf=2),
     "cross": dict(w=40, l=0.15, nf=8),
