@@ -134,6 +134,26 @@ Repairs of the first cut
 - **pip refused the system Python** on a distribution's python3. The Makefile makes a virtual environment in
   ``build/venv`` and puts it first on the path, so the benches' python3 is the environment's.
 
+Drawn core
+----------
+
+``layout/vco_core.py`` draws the core with ``klayout.db``. Each stage sits in one deep n-well on vreg, split by
+n-well dividers into its two follower wells and its shunt well; pairs and cross pairs are interdigitated with
+dummies whose terminals share the source net; the banks are MIM arrays with a ring of dummy units; stage q is
+stage i mirrored, and the ring links cross in the gap between the stages.
+
+- **vreg joined only through the n-well.** A 0.04 um met1 gap between two n-taps of the ring left vreg in two
+  pieces that only the well joined, which LVS reports. Bridged in met1 and nsdm.
+- **vreg shorted to vss.** A gate resistor's far head crossed the vss riser; the resistor moved 0.4 um.
+- **Small DRC faults:** npc spacing at the dummy pads (merged npc), an nsdm gap in the switch row (one band),
+  via enclosures on the gp and vctrl taps and in the control channel (channel pitch 0.7 um).
+- **Junction element form.** The kit's pw2dn subcircuit stalled a core-bench transient for over 15 minutes;
+  the generated file uses the card without series resistance, as the analog top does.
+- **Bench probes on flat names.** The extracted core's inner nets are flat (``xi_tail``), so an ``.ic`` or a
+  controlled source on the schematic's path (``xi.tail``) met no node and voided the operating point. The band
+  bench starts the bank drains low by stepping the code from 15 to 0 at 2 ns instead of an ``.ic``, and its
+  headroom replicas copy the flat nets.
+
 Open design targets
 -------------------
 
