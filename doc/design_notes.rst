@@ -84,6 +84,14 @@ Re-centring for the drawn core
   tail more swing but 2.32 GHz. The ring now has 3.4 mA tails and 4.3 um bank units (2.56 GHz at ss_hot and
   2.31 GHz at ff_cold on that stand-in), and the output buffers' loads went from 0.45 to 0.55 kOhm, since the
   swing at the mixer gates at code 15 and ff_cold had fallen to 774 mVpp (843 mVpp after).
+- **Common-mode relaxation from a kick.** With 3.4 mA tails the extracted core at ss_hot, code 0, ran in the
+  ring mode for about 25 ns after the band bench's 0.3 V kick and then fell into a slow relaxation: all four
+  ring nodes swinging together between 0.4 and 1.55 V, the follower gates above vreg and the tail node at
+  10 to 20 mV, so the pairs and tails sat in triode (scratch deck of the analog top, 40 ns). The tail node
+  rests at 0.27 V there, so the pairs turn into common-source stages for the common mode once the swing
+  pulls it down, and the followers' gate networks ring with them. A 0.34 mA cross-pair tail made it come
+  sooner (20 ns), since the smaller ring swing holds the common mode less. Tails of 3.0 mA held the ring mode
+  through 40 ns at ss_hot and ss_cold from the same kick; 3.2 mA put f(15) at ff_cold at 2.40 GHz.
 - **Off bank drains floated.** An off switch's drain had no DC path, so code 0 depended on the drains' history.
   Each bit's drain now has a res_high_po to the inverted bit, 80 kOhm for bit 0 and halved for each bit, so
   every drain settles in about 3.3 ns and carries no current while its switch is on. A uniform 20 kOhm left

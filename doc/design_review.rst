@@ -135,7 +135,93 @@ unless the row says extracted.
      - Failing case
      - Fix
      - Test or run
-@T_ROWS@
+   * - T1
+     - high
+     - The followers' isolated p-wells put 70 to 100 fF of junction on each ring node, which takes f(0) at
+       ss_hot to 2.34 to 2.44 GHz; the drawn wiring then put about 160 fF more on each node.
+     - Deep n-wells on vreg. The layout script writes the junction that the extraction lacks into
+       ``layout/vco_core_wells.spice``, beside the core in the analog top and the core bench. Re-centred with
+       smaller followers and shunts, 3.4 mA tails and 4.3 um bank units.
+     - ``band`` on the extracted core: ``f0_ghz`` at ss_hot at least 2.50, ``f15_ghz`` at ff_cold at most
+       2.38. Design notes compare Magic's ring-node capacitance with the junction's.
+   * - T2
+     - high
+     - The tune common mode moved the ring by 73% of the differential gain, a 1.9% centre error for 0.1 V.
+     - The converter folds one drain current onto the other, takes its zero-tune current from a filtered tap
+       of vreg, and holds its gates at vreg/2 while tune_hold is asserted.
+     - ``band`` prints ``tune_cm_ratio`` (design target 0.1) and ``down_pct`` (design target 6%).
+   * - T3
+     - medium
+     - Off bank drains had no DC path: drains started at 0.9 V ran code 0 2.4% faster.
+     - Each bit's drain has a res_high_po to the inverted bit, scaled per bit for a 3.3 ns settling.
+     - ``band`` prints ``drain_start_shift_pct`` (design target 0.1%).
+   * - T4
+     - medium
+     - The shunt switches' middle node and well floated at 0.9 to 1.0 V while the ring ran.
+     - A 20 kOhm res_high_po to vss, overridden by the switched-on devices.
+     - ``startup`` (``stopped_mvpp`` with the ring held, swing after enable).
+   * - T5
+     - high
+     - The divider free-ran at up to 620 MHz of div_clk while the ring was stopped.
+     - div16 has a run port; park devices hold stage 1 while run is low, with no tail switched.
+     - ``startup`` prints ``stopped_div_edges`` (0 at every corner).
+   * - T6
+     - medium
+     - ldo_startup loaded the regulator with a stand-in of mirrors and an estimated capacitance.
+     - Both ramps load it with the 1.8 V domain under reset.
+     - ``ldo_startup`` at every corner.
+   * - T7
+     - medium
+     - The regulator's gain fell slowly through crossover, and a 2 mA load step rang at 300 MHz; the rail
+       moved 20 to 29 mV at enable.
+     - No change to the loop shape. The rail movement at enable is the ring's supply ripple, not a shift.
+     - ``ldo_loop`` prints ``gain_margin_db`` (design target 10 dB); ``startup`` prints ``rail_shift_mv`` and
+       ``rail_ripple_mvpp`` beside ``rail_step_mv``.
+   * - T8
+     - medium
+     - Regulator rejection of -32.3 dB at ss_hot with 325 MHz/V of pushing puts the spur estimate near
+       -28.5 dBc, outside the stretch row.
+     - Miller capacitor from 1.8 to 1.25 pF, limited by the start-up peak.
+     - ``ldo_loop`` prints ``psr_1mhz_db`` (design target -36 dB); the spur bench is pending.
+   * - T9
+     - medium
+     - 5% rms noise near the crossings made extra periods, and the quadrature error read 16 degrees off.
+     - Periods are counted with hysteresis of a quarter of the amplitude.
+     - ``tests/test_quadrature.py``, noisy 87 degree case.
+   * - T10
+     - medium
+     - ``.ci/run`` installed into the system Python, which a distribution's python3 refuses.
+     - A virtual environment in ``build/venv``, made by the Makefile; ``.ci/run`` installs python3-venv where
+       it is missing.
+     - ``.ci/run`` in a fresh clone with an empty HOME.
+   * - T11
+     - high
+     - Frequency modulation by the reference diode's noise through the tails gave about -81 dBc/Hz at 1 MHz,
+       against the ring's own -86.8.
+     - The ring's tail bias is filtered in the bias block (100 kOhm, 60 pF), bypassed while the ring is
+       stopped.
+     - ``.noise`` and two short transients at tt, figures in the design notes; the phase_noise bench is pending.
+   * - X1
+     - high
+     - At ff, 3.0 V, 85 C, low passives the divider divided by 2 to 6 at code 15.
+     - Pre-buffer gain of about 2 and 1.8 kOhm stage-1 latch loads.
+     - ``band`` prints the divide ratio at codes 0, 1, 8 and 15; ``make crossings``.
+   * - X2
+     - high
+     - From the band bench's kick the ring fell into a slow relaxation, all four nodes swinging together
+       between 0.4 and 1.55 V with the pairs and tail in triode: on the schematic at ss, 3.0 V, -40 C, low
+       passives and at ss, 3.6 V, 85 C, high passives, and on the extracted core with 3.4 mA tails at ss_hot
+       after 25 ns of the ring mode.
+     - Tails at 3.0 mA with the cross pair at 0.5 mA, which held the ring mode through 40 ns from the kick at
+       ss_hot and ss_cold on the extracted core. A 0.34 mA cross-pair tail held it too but cut the swing at
+       the mixer gates to 310 to 360 mVpp at ff_cold, code 15.
+     - ``band`` at every corner and in ``make crossings`` finishes from the fixture's imbalance.
+   * - X3
+     - medium
+     - At one crossing tune_down fell under 5%, and at another the swing was within 2% of 800 mV.
+     - The converter's zero-tune current was raised for the downward range, and the output buffers' loads
+       went to 0.55 kOhm. The crossings have not been run again on the drawn core (pending).
+     - ``make crossings`` (``function``, ``band``), figures in the design notes.
 
 Review of the plan after the first cut
 --------------------------------------
