@@ -679,21 +679,25 @@ def draw_tails(d, st):
     return nb, (taps[0], taps[0] + 0.41)
 
 
+def matched_pair(d, x, size, source, drains, gates, bar_sides):
+    """An interdigitated lvt pair (ABBA) on the stage's centre line, drains on the output tracks."""
+    units = ("ABBA" * size["nf"])[:size["nf"]]
+    strips, fingers = interdigitated(units)
+    strips = rename(strips, {"s": source, "dA": drains[0], "dB": drains[1]})
+    fingers = [{"A": gates[0], "B": gates[1]}.get(g, g) for g in fingers]
+    fw = size["w"] / size["nf"]
+    tracks = [("outp", TRACK_OUT[0], TRACK_OUT[1]), (source, -0.55, 0.55), ("outn", -TRACK_OUT[1], -TRACK_OUT[0])]
+    return mos(d, x, -fw / 2, "nlvt", size["l"], fw, strips, fingers, bar_sides, tracks=tracks)
+
+
 def draw_stage(d, st, bank):
     """One vco_stage; returns the boxes that the core connects and labels."""
     ports = {}
     mirror = db.DCplxTrans(1, 0, True, 0, 0)
 
     # INPUT PAIR
-    pair = SIZES["pair"]
-    units = ("ABBA" * pair["nf"])[:pair["nf"]]
-    strips, gates = interdigitated(units)
-    strips = rename(strips, {"s": "tail", "dA": "outn", "dB": "outp"})
-    gates = [{"A": "inp", "B": "inn"}.get(g, g) for g in gates]
-    fw = pair["w"] / pair["nf"]
-    tracks = [("outp", TRACK_OUT[0], TRACK_OUT[1]), ("tail", -0.55, 0.55), ("outn", -TRACK_OUT[1], -TRACK_OUT[0])]
-    info = mos(d, st.pair_x, -fw / 2, "nlvt", pair["l"], fw, strips, gates, {"inp": "top", "inn": "bottom"},
-               tracks=tracks)
+    info = matched_pair(d, st.pair_x, SIZES["pair"], "tail", ("outn", "outp"), ("inp", "inn"),
+                        {"inp": "top", "inn": "bottom"})
     for net in ("inp", "inn"):
         bar = info["bar"][net]
         d.rect("met1", 0.0, bar[1], bar[2], bar[3])
@@ -702,15 +706,8 @@ def draw_stage(d, st, bank):
     cuts(d, "via2", info["x1"], LANES["tail"][0], info["x2"], 0.55, 0.2, 0.2, 0.085)
 
     # CROSS PAIR
-    cross = SIZES["cross"]
-    units = ("ABBA" * cross["nf"])[:cross["nf"]]
-    strips, gates = interdigitated(units)
-    strips = rename(strips, {"s": "ctail", "dA": "outp", "dB": "outn"})
-    gates = [{"A": "outn", "B": "outp"}.get(g, g) for g in gates]
-    fw = cross["w"] / cross["nf"]
-    tracks = [("outp", TRACK_OUT[0], TRACK_OUT[1]), ("ctail", -0.55, 0.55), ("outn", -TRACK_OUT[1], -TRACK_OUT[0])]
-    info = mos(d, st.cross_x, -fw / 2, "nlvt", cross["l"], fw, strips, gates, {"outn": "bottom", "outp": "top"},
-               tracks=tracks)
+    info = matched_pair(d, st.cross_x, SIZES["cross"], "ctail", ("outp", "outn"), ("outn", "outp"),
+                        {"outn": "bottom", "outp": "top"})
     for net, sign in (("outp", 1), ("outn", -1)):
         bar = info["bar"][net]
         y1, y2 = sorted((sign * TRACK_OUT[1], bar[3] if sign > 0 else bar[1]))
