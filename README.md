@@ -32,6 +32,18 @@ The follower looks inductive, and a triode pfet across the gate resistor, driven
 that inductance. A cross-coupled lvt pair on each stage's outputs supplies the negative conductance that the
 followers' loss would otherwise leave the ring short of. The ring is stopped by shunt switches across each
 stage's outputs while every tail stays biased, so enabling it charges no tail gate and steps no load current.
+While the ring is stopped the divider is held static, and a switch bypasses the low-pass that keeps the bias
+reference's noise off the ring's tails, so the filter has settled long before reset release. The tuning
+converter answers the tune difference only, and while tune_hold is asserted its inputs sit at an internal
+common mode, so neither a differential nor a common-mode error on the pins reaches the ring during
+calibration. Every bank switch's drain is held at a DC level through the inverted bit.
+
+The core (`vco_core`: both stages, tuning devices, shunt switches and bank) is drawn by `layout/vco_core.py`
+with `klayout.db`. Each stage sits in one deep n-well on vreg, split into its follower and shunt wells; stage
+q is stage i mirrored. The script also writes `layout/vco_core_wells.spice`, the part of the wells' junction
+capacitance that Magic's extraction does not hold, which the analog top places beside the drawn core.
+
+![vco_core as drawn](doc/vco_core_layout.png)
 
 ## Results
 
