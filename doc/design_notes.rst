@@ -92,6 +92,9 @@ Re-centring for the drawn core
   pulls it down, and the followers' gate networks ring with them. A 0.34 mA cross-pair tail made it come
   sooner (20 ns), since the smaller ring swing holds the common mode less. Tails of 3.0 mA held the ring mode
   through 40 ns at ss_hot and ss_cold from the same kick; 3.2 mA put f(15) at ff_cold at 2.40 GHz.
+- **Coverage on the extracted core.** With 3.0 mA tails the CI run's band bench gives f(0) of 2.608 GHz at
+  ss_hot and f(15) of 2.315 GHz at ff_cold, against 2.50 and 2.38 GHz, and a largest step (code 0 to 1) of
+  3.74% at tt.
 - **Off bank drains floated.** An off switch's drain had no DC path, so code 0 depended on the drains' history.
   Each bit's drain now has a res_high_po to the inverted bit, 80 kOhm for bit 0 and halved for each bit, so
   every drain settles in about 3.3 ns and carries no current while its switch is on. A uniform 20 kOhm left
@@ -165,17 +168,31 @@ stage i mirrored, and the ring links cross in the gap between the stages.
 Open design targets
 -------------------
 
-These are design targets of the plan, not rows of the specification, missed in the first cut (schematic,
-``signoff run`` at the four corners):
+These are design targets of the plan, not rows of the specification, still missed; figures name their run.
 
-- Rail step at enable is 20 to 29 mV against 20 mV. Its cause has not been analysed yet.
-- Regulator rejection at 1 MHz is -32.3 dB at ss_hot against -35 dB. With the plan's pushing of 400 MHz/V, which is
-  not measured yet, the spur would be about -26 dBc: inside the -20 dBc limit, outside the -30 dBc stretch row.
-- tune_down is 5.08% at ff_cold against the 5% limit, with little margin, because the resistor tails of tune_vi
-  make its gain follow the input pair's threshold.
-- The function bench estimates the landing code with the design bank law (Cu/C0 = 0.041); at ss_hot the band
-  is wider (about 0.05), so it picks code 1 (2.60 GHz) where code 2 or 3 is nearer. The model will give the
-  landing code per corner.
+- Swing of 900 mVpp at every corner: 819.6 mVpp at ff_cold (landing code 13, 2.43 GHz), 929.6 at tt (function
+  bench of the CI run below, extracted core).
+- Regulator rejection of -36 dB at every corner: -35.5 dB at ss_hot (``signoff sim`` of ldo_loop, schematic
+  regulator with the 1.25 pF Miller capacitor). With the first cut's pushing of 308 MHz/V at ss_hot the spur
+  estimate is about -31.7 dBc, short of the -32 dBc target; the pushing of the re-centred core is not measured
+  yet.
+- Rail movement at enable of 20 mV: 21.7 mV at tt (``signoff sim`` of startup, schematic core, 3.4 mA tails).
+  The rail's average moves by 0.02 mV and its steady ripple is 10.9 mVpp, so there is no lasting step; the
+  excursion comes in the first nanoseconds while the ring's swing grows, and we have not separated it further.
+- Tuning of 6% each way: tune_up is 5.70% at tt and 5.71% at ss_hot, tune_down 5.68% at ff_cold (band bench
+  of the CI run below, extracted core); both rows hold their 5% limit.
+- Drain start within 0.1%: code 0 runs 0.57% slower when its drains start at 0 V from code 15 at 2 ns than
+  from the operating point (tt, band bench of the CI run). The drains settle in 3.3 ns by design, so the
+  difference measured from 16 ns is mostly the ring's own settling from two different starts; a longer run
+  would separate the two, and was not made.
+- The band bench prints ``tune_cm_ratio`` (0.041 at tt, met) and ``drain_start_shift_pct`` at tt only, to keep
+  CI time; the tune converter's own runs gave a ratio of 0.025 to 0.045 at the four corners (schematic).
+- Crossings and the 100-sample mismatch run on the drawn core have not been run (``signoff/pending``). The only
+  crossing record is one ``signoff sim`` of band at the five crossings on the schematic core with 3.4 mA tails
+  and no wiring estimate (``make crossings`` configuration): the divide ratio was 16 within 0.006 at codes 0,
+  1, 8 and 15 wherever the bench finished; the common-mode relaxation stopped it at ss, 3.0 V, -40 C, low
+  passives and at ss, 3.6 V, 85 C, high passives; tune_up was 4.5% and 4.2% at ff, 3.0 V, 85 C with low and
+  high passives, and tune_down 4.3% at ff, 3.6 V, -40 C, high passives, on that fast schematic core.
 
 Benches
 -------
