@@ -91,7 +91,11 @@ Re-centring for the drawn core
   rests at 0.27 V there, so the pairs turn into common-source stages for the common mode once the swing
   pulls it down, and the followers' gate networks ring with them. A 0.34 mA cross-pair tail made it come
   sooner (20 ns), since the smaller ring swing holds the common mode less. Tails of 3.0 mA held the ring mode
-  through 40 ns at ss_hot and ss_cold from the same kick; 3.2 mA put f(15) at ff_cold at 2.40 GHz.
+  through 40 ns at ss_hot and ss_cold from the same kick in the analog top; 3.2 mA put f(15) at ff_cold at
+  2.40 GHz. The fault is not mended: the core bench, which runs the drawn core alone on an ideal 1.8 V rail,
+  still falls into the relaxation at code 0 at ss_hot (no period in 20 to 30 ns) and ss_cold (1.34 GHz) with
+  3.0 mA tails (``signoff run signoff/vco_core.toml``). The common mode needs its own damping or more tail
+  headroom; that is the next step.
 - **Coverage on the extracted core.** With 3.0 mA tails the CI run's band bench gives f(0) of 2.608 GHz at
   ss_hot and f(15) of 2.315 GHz at ff_cold, against 2.50 and 2.38 GHz, and a largest step (code 0 to 1) of
   3.74% at tt.

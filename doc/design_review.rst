@@ -212,10 +212,11 @@ unless the row says extracted.
        between 0.4 and 1.55 V with the pairs and tail in triode: on the schematic at ss, 3.0 V, -40 C, low
        passives and at ss, 3.6 V, 85 C, high passives, and on the extracted core with 3.4 mA tails at ss_hot
        after 25 ns of the ring mode.
-     - Tails at 3.0 mA with the cross pair at 0.5 mA, which held the ring mode through 40 ns from the kick at
-       ss_hot and ss_cold on the extracted core. A 0.34 mA cross-pair tail held it too but cut the swing at
-       the mixer gates to 310 to 360 mVpp at ff_cold, code 15.
-     - ``band`` at every corner and in ``make crossings`` finishes from the fixture's imbalance.
+     - Open. Tails at 3.0 mA with the cross pair at 0.5 mA hold the ring mode from the kick in the analog top
+       at every corner, but the core bench (ideal 1.8 V rail) still falls into the relaxation at code 0 at
+       ss_hot and ss_cold. A 0.34 mA cross-pair tail held it in the analog top but cut the swing at the mixer
+       gates to 310 to 360 mVpp at ff_cold, code 15.
+     - ``band`` at every corner (finishes); ``core`` in ``signoff/vco_core.toml`` (fails, pending).
    * - X3
      - medium
      - At one crossing tune_down fell under 5%, and at another the swing was within 2% of 800 mV.
