@@ -47,34 +47,41 @@ capacitance that Magic's extraction does not hold, which the analog top places b
 
 ## Results
 
-First cut, schematic with estimated wire loads, from `signoff run signoff/jerboa_iq.toml` and `signoff sim` on
-this commit's benches. The worst corner of tt, ss_hot, ss_cold and ff_cold is given, except where a row holds at
-tt alone. All figures are from the schematic; no layout is drawn yet.
+From `.ci/run` in a fresh clone of this work's main on this machine (the `signoff run` of
+`signoff/jerboa_iq.toml`), with `vco_core` extracted from its layout and every other block as its schematic.
+The worst corner of tt, ss_hot, ss_cold and ff_cold is given, except where a row holds at tt alone.
 
-| Row | Limit | Result | Corner | Run |
-|---|---|---|---|---|
-| function_typical: I/Q swing at the mixer gates | ≥ 800 mVpp | 1011 mVpp | tt | function |
-| function: the same at every corner, code 8 and landing code | ≥ 800 mVpp | 873 mVpp | ff_cold, code 13 | function |
-| supply_current | ≤ 16 mA | 12.9 mA | tt | function |
-| startup_time: full swing after enable, from seeded noise | ≤ 20 ns | 6.6 ns | ss_hot | startup |
-| startup_count: first count against the ring frequency | ≤ 1 count | 0.70 | tt | startup |
-| startup_direction: first step toward 2.44 GHz | 1 | 1 | all | startup |
-| tune_up at codes 0 and 15, +0.4 V | ≥ 5% | 7.2% | ss_hot | band |
-| tune_down at codes 0 and 15, -0.4 V | ≥ 5% | 5.1% | ff_cold | band |
-| bank_span, code 0 to 15 | ≥ 40% | 50.6% | ff_cold | band |
-| headroom: least Vds - Vdsat of pair, followers and tail | ≥ 0 mV | 101 mV | ss_hot | band |
-| quadrature_error, 16 mismatch samples | ≤ 3° | 0.33° | tt | quadrature |
-| ldo_stability, ring running and stopped | ≥ 45° | 105° | ff_cold | ldo_loop |
-| ldo_startup: settling after a 1 us and a 10 ms ramp | ≤ 10 us | 0.82 us | ss_cold | ldo_startup |
-| ldo_overshoot | ≤ 1.98 V | 1.851 V | ff_cold | ldo_startup |
+| Row | Limit | Result | Corner | From | Run |
+|---|---|---|---|---|---|
+| function_typical: I/Q swing at the mixer gates | ≥ 800 mVpp | 930 mVpp | tt | extracted core | function |
+| function: the same at every corner, code 8 and landing code | ≥ 800 mVpp | 820 mVpp | ff_cold, code 13 | extracted core | function |
+| supply_current | ≤ 16 mA | 14.0 mA | tt | extracted core | function |
+| tune_up at codes 0 and 15, +0.4 V | ≥ 5% | 5.70% | tt | extracted core | band |
+| tune_down at codes 0 and 15, -0.4 V | ≥ 5% | 5.68% | ff_cold | extracted core | band |
+| bank_span, code 0 to 15 | ≥ 40% | 46.6% | ff_cold | extracted core | band |
+| headroom: least Vds - Vdsat of pair, followers and tail | ≥ 0 mV | 61 mV | ss_hot | extracted core | band |
+| quadrature_error, 16 mismatch samples | ≤ 3° | 0.34° | tt | extracted core | quadrature |
+| ldo_stability, ring running and stopped | ≥ 45° | 95.0° | ff_cold | extracted core | ldo_loop |
+| ldo_startup: settling after a 1 us and a 10 ms ramp | ≤ 10 us | 0.90 us | ss_cold | schematic | ldo_startup |
+| ldo_overshoot | ≤ 1.98 V | 1.939 V | ff_cold | schematic | ldo_startup |
+| startup rows | | not measured | | extracted core | startup |
 
-Other figures of the same run (schematic): f(0) is 2.70 GHz at ss_hot and f(15) 2.29 GHz at ff_cold, so every
-corner can reach 2.44 GHz. f(8) is 2.32 GHz at tt. The largest bank step (code 0 to 1) is 4.1% at tt, from `signoff sim` of the band bench. Regulator rejection at 1 MHz is -32.3 dB at ss_hot (design
-target -35 dB) and -35.4 dB at tt. At enable, the rail steps by 20 to 29 mV (design target 20 mV) and nbias droops
-by 0.44% at most. The divide ratio measured over one output period is 15.9 to 16.0 at codes 0 and 15 at every corner.
+The start-up bench, 368 ns of the whole IP with the logic, ran past its 30-minute limit at every corner in
+that run, so its rows were not judged there; its limit is now 90 minutes, and that has not been run yet. On
+the schematic core (3.4 mA tails, tt, `signoff sim`) it gave full swing 3.9 ns after enable, a count error of
+0.40 and a right first step, with no div_clk edge while the ring was stopped.
 
-Rows that have no bench yet (calibration time, calibrated centre, model agreement, supply spur, phase noise,
-the logic bench and the logic flow) are open in `signoff/pending`, with every part not built yet.
+Other figures of the same run (extracted core): f(0) is 2.61 GHz at ss_hot and f(15) 2.32 GHz at ff_cold, so
+every corner reaches 2.44 GHz with the 2% margins of the frequency plan. The largest bank step (code 0 to 1) is
+3.7% at tt. Regulator rejection at 1 MHz is -35.4 dB at ss_hot and -38.7 dB at tt, and the gain margin at
+least 20.2 dB. The tune common mode moves the ring by 0.041 of the differential step at tt.
+
+The drawn core (`signoff run signoff/vco_core.toml`) passes KLayout and Magic DRC, LVS and extraction; its area
+is 27,518 um² with 2,549 fF of wiring capacitance (`signoff run signoff/vco_core.toml` on this work), and the
+extraction puts about
+164 fF of extracted capacitance on each ring node at tt. Its `bank_span` row holds at tt (50.0%) and ff_cold
+(46.6%), but from the core bench's kick the core alone falls into a common-mode relaxation at code 0 at ss_hot
+and ss_cold, which is open in `signoff/pending` with every part not built yet.
 
 ## Pins
 
@@ -129,5 +136,8 @@ make test     # pytest suite, then signoff run on every configuration in signoff
 make layout   # draw vco_core into build/layout/vco_core.gds and rewrite layout/vco_core_wells.spice
 ```
 
-`make test` installs nothing; `.ci/run` installs the Python packages of `requirements.txt` first and then runs
-it. A whole `signoff run` took 5 to 7 minutes on this machine's 8 cores (37 to 44 CPU-minutes), and `.ci/run` about the same.
+Both commands make a virtual environment in `build/venv` with the packages of `requirements.txt`, and
+`make test` draws the core first; `.ci/run` installs make, patch and python3-venv where they are missing and runs
+`make test`. With the core extracted, the band bench took about 3 minutes a 25 ns run under full load and the
+start-up bench over 30 minutes a corner, so a whole `signoff run` of the models configuration now takes over an
+hour on this machine's 8 cores.
