@@ -77,9 +77,8 @@ every corner reaches 2.44 GHz with the 2% margins of the frequency plan. The lar
 least 20.2 dB. The tune common mode moves the ring by 0.041 of the differential step at tt.
 
 The drawn core (`signoff run signoff/vco_core.toml`) passes KLayout and Magic DRC, LVS and extraction; its area
-is 27,518 um² with 2,549 fF of wiring capacitance (`signoff run signoff/vco_core.toml` on this work), and the
-extraction puts about
-164 fF of extracted capacitance on each ring node at tt. Its `bank_span` row holds at tt (50.0%) and ff_cold
+is 27,518 um² with 2,549 fF of wiring capacitance (`signoff run signoff/vco_core.toml` on this work), and an earlier
+extraction of the same floorplan put about 164 fF on each ring node at tt. Its `bank_span` row holds at tt (50.0%) and ff_cold
 (46.6%), but from the core bench's kick the core alone falls into a common-mode relaxation at code 0 at ss_hot
 and ss_cold, which is open in `signoff/pending` with every part not built yet.
 
