@@ -221,31 +221,9 @@ Benches
 Bench run times
 ---------------
 
-One thread per ngspice run, tt, schematic, on this machine (``signoff sim``). A whole ``signoff run`` took
-7 minutes on 8 cores, 44 CPU-minutes, most of it the start-up bench at four corners and the 16 quadrature
-samples.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Seconds
-   * - function
-     - 2 transients of 30 ns
-     - 25
-   * - band
-     - 6 transients of 40 ns and two of 30 ns
-     - 145
-   * - startup
-     - .noise, then 368 ns of the whole IP with the logic
-     - 440
-   * - quadrature
-     - one transient of 40 ns a sample
-     - 28 a sample
-   * - ldo_loop
-     - two .ac sweeps on two copies of the regulator and the 1.8 V domain
-     - 3
-   * - ldo_startup
-     - 30 us and 10.2 ms transients
-     - 1.5
+With the core extracted, under the full load of ``.ci/run`` on this machine's 8 cores (one thread a run): the
+band bench took about 2.5 to 3.5 minutes a 25 ns transient (7 at ss_hot, ss_cold and ff_cold, 11 at tt), the
+function bench about the same a run (three runs), and the start-up bench did not finish its 368 ns within
+30 minutes at any corner. The core bench took about 5 minutes a corner (two runs) in ``signoff run
+signoff/vco_core.toml``. ldo_loop and ldo_startup take seconds, since they hold no drawn cell. The first cut's
+schematic figures were 18 s a 40 ns band run and 440 s for the start-up bench at tt.

@@ -118,7 +118,8 @@ return within 8 reference cycles takes count 0, and a count of 0 or above the 4.
 | `rtl/` | `jerboa_cal` and its d_cosim shell |
 | `bench/` | ngspice benches, the start-up command and the quadrature measurement's post script |
 | `jerboa_iq/` | Python: the I/Q phase measurement |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings, run by `make crossings` outside CI |
 | `layout/` | the klayout.db script that draws `vco_core`, and the well junctions it generates |
 | `doc/` | design review, design notes and a picture of the drawn core |
 | `tests/` | pytest suite; `tests/cases/` holds the synthetic waveforms and their generator, `tests/faults/` the planted faults |
