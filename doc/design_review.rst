@@ -174,7 +174,8 @@ unless the row says extracted.
      - medium
      - The regulator's gain fell slowly through crossover, and a 2 mA load step rang at 300 MHz; the rail
        moved 20 to 29 mV at enable.
-     - No change to the loop shape. The rail movement at enable is the ring's supply ripple, not a shift.
+     - No change to the loop shape. The rail's average does not move at enable (0.02 mV at tt); the excursion
+       of about 22 mV is a transient while the ring's swing grows, not analysed further.
      - ``ldo_loop`` prints ``gain_margin_db`` (design target 10 dB); ``startup`` prints ``rail_shift_mv`` and
        ``rail_ripple_mvpp`` beside ``rail_step_mv``.
    * - T8
