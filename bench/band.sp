@@ -24,7 +24,7 @@ foreach code_value 0 15
     save @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     save @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     save @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
-    tran 2p 25n 0 4p
+    tran 2p 25n 0 10p
     let outi = v(outi_p) - v(outi_n)
     meas tran rise_a when outi=0 td=16n rise=1
     meas tran rise_b when outi=0 td=16n rise=11
@@ -61,7 +61,7 @@ alterparam code = 8
 alterparam tune = 0
 reset
 save v(outi_p) v(outi_n) v(div_clk) v(vdd3v3)
-tran 2p 25n 0 4p
+tran 2p 25n 0 10p
 let outi = v(outi_p) - v(outi_n)
 meas tran rise_a when outi=0 td=16n rise=1
 meas tran rise_b when outi=0 td=16n rise=11
@@ -84,7 +84,7 @@ if $typical eq 1
   alterparam code = 1
   reset
   save v(outi_p) v(outi_n)
-  tran 2p 25n 0 4p
+  tran 2p 25n 0 10p
   let outi = v(outi_p) - v(outi_n)
   meas tran rise_a when outi=0 td=16n rise=1
   meas tran rise_b when outi=0 td=16n rise=11
@@ -95,7 +95,7 @@ if $typical eq 1
   alterparam code = 0
   alterparam code_start = 15
   reset
-  tran 2p 25n 0 4p
+  tran 2p 25n 0 10p
   let outi = v(outi_p) - v(outi_n)
   meas tran rise_a when outi=0 td=16n rise=1
   meas tran rise_b when outi=0 td=16n rise=11
@@ -107,7 +107,7 @@ if $typical eq 1
   alterparam code = 8
   alterparam tune_cm = 1.0
   reset
-  tran 2p 25n 0 4p
+  tran 2p 25n 0 10p
   let outi = v(outi_p) - v(outi_n)
   meas tran rise_a when outi=0 td=16n rise=1
   meas tran rise_b when outi=0 td=16n rise=11
@@ -116,7 +116,7 @@ if $typical eq 1
   alterparam tune_cm = 0.9
   alterparam tune = 0.1
   reset
-  tran 2p 25n 0 4p
+  tran 2p 25n 0 10p
   let outi = v(outi_p) - v(outi_n)
   meas tran rise_a when outi=0 td=16n rise=1
   meas tran rise_b when outi=0 td=16n rise=11

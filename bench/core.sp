@@ -65,7 +65,7 @@ foreach code_value 0 15
   alterparam code = $code_value
   reset
   save v(ip) v(in)
-  tran 2p 30n 0 4p
+  tran 2p 30n 0 10p
   let ring_i = v(ip) - v(in)
   meas tran rise_a when ring_i=0 td=20n rise=1
   meas tran rise_b when ring_i=0 td=20n rise=11

@@ -10,7 +10,7 @@ set num_threads=1
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) i(vsupply) v(unit_ratio)
 
 * CODE 8
-tran 2p 25n 0 4p
+tran 2p 25n 0 10p
 let outi = v(outi_p) - v(outi_n)
 let outq = v(outq_p) - v(outq_n)
 meas tran swing_i8 pp outi from=16n to=25n
@@ -36,7 +36,7 @@ set unit_value = "$&unit"
 
 alterparam code = $&landing
 reset
-tran 2p 25n 0 4p
+tran 2p 25n 0 10p
 let outi = v(outi_p) - v(outi_n)
 let outq = v(outq_p) - v(outq_n)
 meas tran swing_il pp outi from=16n to=25n
@@ -64,7 +64,7 @@ set refined_value = "$&refined"
 if refined ne landing
   alterparam code = $refined_value
   reset
-  tran 2p 25n 0 4p
+  tran 2p 25n 0 10p
   let outi = v(outi_p) - v(outi_n)
   let outq = v(outq_p) - v(outq_n)
   meas tran swing_ir pp outi from=16n to=25n

@@ -11,9 +11,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
 ROOT = Path.cwd()
 LOGIC = ROOT / "build/rtl/jerboa_cal.vvp"
-SAMPLE_S = 10e-12  # trrandom sample time in startup.sp
+SAMPLE_S = 10e-12
+NOISE_FROM_S = 95e-9
+NOISE_TO_S = 140e-9
+NOISE_SEEDS = {"noise_i": 1, "noise_q": 2}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 FAILURE = re.compile(r"^\s*(Error|ERROR)|aborted|can not be reused|mismatched", re.MULTILINE)
 
@@ -52,6 +57,21 @@ def simulate(run_folder, name, parameters):
     return figures
 
 
+def write_noise(run_folder, sigma):
+    """Seeded gaussian samples of the two ring noise sources as PWL sources, zero outside their span."""
+    # 3.3 ps late: samples that coincide with the reference clock's edges stall the timestep
+    times = numpy.arange(NOISE_FROM_S, NOISE_TO_S, SAMPLE_S) + 3.3e-12
+    lines = []
+    for node, seed in NOISE_SEEDS.items():
+        samples = sigma * numpy.random.default_rng(seed).standard_normal(len(times))
+        samples[0] = samples[-1] = 0.0
+        points = ["0 0"] + [f"{t:.5e} {x:.5e}" for t, x in zip(times, samples)]
+        lines.append(f"v{node} {node} 0 pwl(")
+        lines += ["+ " + " ".join(points[k:k + 6]) for k in range(0, len(points), 6)]
+        lines.append("+ )")
+    (run_folder / "noise.spice").write_text("\n".join(lines) + "\n")
+
+
 def main():
     run_folder = Path(os.environ["SIGNOFF_DIR"])
     try:
@@ -67,7 +87,8 @@ def main():
         sigma = density / math.sqrt(2 * SAMPLE_S)
         print(f"noise_sigma_ua = {sigma * 1e6:.4f}")
 
-        figures = simulate(run_folder, "startup.sp", {"noise_sigma": f"{sigma:.6e}"})
+        write_noise(run_folder, sigma)
+        figures = simulate(run_folder, "startup.sp", {})
     except (BenchError, KeyError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1

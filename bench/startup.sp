@@ -1,5 +1,5 @@
 jerboa-iq startup: whole IP with jerboa_cal co-simulated, short window, up to the first decision
-* Run by bench/startup.py, which sets noise_sigma and $ROOT and copies in the compiled logic.
+* Run by bench/startup.py, which sets $ROOT, writes noise.spice and copies in the compiled logic.
 .include $ROOT/circuit/jerboa_iq_rail.spice
 .include $ROOT/circuit/jerboa_iq_analog.spice
 .include $ROOT/circuit/jerboa_iq.spice
@@ -32,13 +32,13 @@ xdut vdd3v3 vdig 0 vref ibias tune_p tune_n clk_ref rst_n win_short outi_p outi_
 .include $ROOT/bench/mixer_gates.spice
 
 * RING NOISE
-* Seeded gaussian currents across each stage's outputs, 10 ps samples. noise_sigma is sized by bench/startup.py
-* from .noise of the stopped ring, so the ring starts from noise of its own size and not from a kick.
-* The samples start 3.3 ps late: breakpoints that coincide with the clock's edges stall the timestep.
-vnoise_i noise_i 0 trrandom(2 10p 3.3p 1 0)
-vnoise_q noise_q 0 trrandom(2 10p 3.3p 1 0)
-gnoise_i xdut.xanalog.xrail.ip xdut.xanalog.xrail.in noise_i 0 {noise_sigma}
-gnoise_q xdut.xanalog.xrail.qp xdut.xanalog.xrail.qn noise_q 0 {noise_sigma}
+* Seeded gaussian currents across each stage's outputs, 10 ps samples from 95 to 140 ns, written by
+* bench/startup.py into noise.spice and sized from .noise of the stopped ring, so the ring starts from noise
+* of its own size and not from a kick. Enable comes at about 110 ns. Outside that span the samples would only
+* add breakpoints, since the ring is stopped before it and at full swing after it.
+.include noise.spice
+gnoise_i xdut.xanalog.xrail.ip xdut.xanalog.xrail.in noise_i 0 1
+gnoise_q xdut.xanalog.xrail.qp xdut.xanalog.xrail.qn noise_q 0 1
 
 .control
 set num_threads=1
@@ -47,7 +47,7 @@ set num_threads=1
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) v(xdut.osc_en) v(xdut.code2) v(xdut.code3)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(xdut.xanalog.vreg) v(xdut.xanalog.xrail.nbias) v(vdig) v(threshold) v(xdut.div_clk)
-tran 2p 368n 0 4p
+tran 2p 368n 0 10p
 let outi = v(outi_p) - v(outi_n)
 let outq = v(outq_p) - v(outq_n)
 
@@ -68,7 +68,7 @@ meas tran t_full_i when outi=$&full_i rise=1 td=$&t_enable
 meas tran t_full_q when outq=$&full_q rise=1 td=$&t_enable
 let swing_time = 1e9 * (max(t_full_i, t_full_q) - t_enable)
 let quiet_until = t_enable - 1n
-meas tran stopped_i pp outi from=20n to=$&quiet_until
+meas tran stopped_i pp outi from=100n to=$&quiet_until
 let stopped_swing = 1000 * stopped_i
 let steady_swing = 1000 * min(steady_i, steady_q)
 echo swing_ns = $&swing_time
