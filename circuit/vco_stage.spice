@@ -3,7 +3,7 @@
 * INPUT PAIR AND TAIL
 xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67 ; l=0.25 for lower gds
 xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=67 ps=67
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=750 l=1 nf=150 ad=217.5 as=217.5 pd=837 ps=837 ; 3.0 mA; 3.4 mA left a common-mode relaxation from a kick
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=750 l=1 nf=60 ad=217.5 as=217.5 pd=785 ps=785 ; 3.0 mA; 3.4 mA left a common-mode relaxation from a kick
 
 * ACTIVE-INDUCTOR LOADS
 * The followers sit in their own p-well with the body at the source. With the body at vss, gmb and the
@@ -18,7 +18,8 @@ xtune_n gn vctrl vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.
 * CROSS-COUPLED PAIR
 xcross_p outp outn ctail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.6 ps=44.6
 xcross_n outn outp ctail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.6 ps=44.6
-xctail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=125 l=1 nf=25 ad=36 as=36 pd=140 ps=140 ; 0.5 mA
+xctail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=125 l=1 nf=10 ad=36 as=36 pd=131 ps=131 ; 0.5 mA
+xctail_cap ctail vss sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 ; 1 pF, damps the common mode through the cross pair
 
 * STOP SHUNT
 * Two devices in series with their p-well at the middle node. With the body at vss the nodes near 1.05 V leave

@@ -9,11 +9,12 @@ import klayout.db as db
 # w / nf; rows split a device into equal rows of fingers.
 SIZES = {
     "pair": dict(w=60, l=0.25, nf=12),
-    "tail": dict(w=750, l=1.0, nf=150, rows=5),
+    "tail": dict(w=750, l=1.0, nf=60, rows=2),
     "follow": dict(w=160, l=0.5, nf=32, rows=2),
     "tune": dict(w=8, l=0.15, nf=2),
     "cross": dict(w=40, l=0.15, nf=8),
-    "ctail": dict(w=125, l=1.0, nf=25),
+    "ctail": dict(w=125, l=1.0, nf=10),
+    "ctail_cap": dict(w=22.1, l=22.1),
     "shunt": dict(w=50, l=0.15, nf=10),
     "switch": dict(w=6, l=0.15, nf=1),
     "run_p": dict(w=12, l=0.15, nf=4),
@@ -490,7 +491,7 @@ def draw_bank(d):
 # two follower holes) and the tails. Free corners above and below the pairs hold Rg and the tuning pfet.
 
 BUS = (1.0, 2.5)  # met4 ring-node bus above the axis, mirrored below
-LANES = {"tail": (0.15, 0.7), "ctail": (-0.7, -0.15)}  # met3
+LANES = {"tail": (-0.7, -0.15), "ctail": (0.15, 0.7)}  # met3; ctail above, towards its row at the top of the tails
 TRACK_OUT = (1.85, 2.3)  # met2 drain straps of the middle row, narrow since they cross the other drains
 FOLLOW_STRAP = 1.0  # reach of a follower's met2 strap into its row
 DIVIDER = 1.0
@@ -641,42 +642,81 @@ def draw_free_corner(d, st, bar, gate_net):
 
 
 def draw_tails(d, st):
-    """Tail rows beside the column: rows 1 to 3 above the axis, ctail (row 4) and rows 5, 6 below."""
+    """Tail rows beside the column, centred on the axis: ctail on top, then the two tail rows."""
     tail = SIZES["tail"]
     l, fw = tail["l"], tail["w"] / tail["nf"]
     x0 = st.tail_x
     x2 = x0 + st.tail_w
     assert SIZES["ctail"]["w"] / SIZES["ctail"]["nf"] == fw
-    y3 = 0.515
-    y2 = y3 + fw + 1.01
-    y1 = y2 + fw + 1.03
+    # tap, ctail, shared gate band, tail, tap, tail, gate band, tap
+    t0 = (3 * fw + 4.19) / 2 - 0.41
+    yc = t0 - 0.3 - fw
+    ya = yc - 1.03 - fw
+    t1 = ya - 0.71
+    yb = t1 - 0.3 - fw
+    t2 = yb - 1.44
     fingers = list(st.tail_rows)
-    rows = [(y1, "bottom", "tail"), (y2, "top", "tail"), (y3, "bottom", "tail"), (-y3 - fw, "top", "ctail"),
-            (-y2 - fw, "bottom", "tail"), (-y1 - fw, "top", "tail")]  # (bottom of diff, bar side, drain net)
-    bars = []
+    rows = [(yc, "bottom", "ctail"), (ya, "top", "tail"), (yb, "bottom", "tail")]  # (bottom of diff, bar side, drain net)
+    bars, drains = [], {}
     for y, side, net in rows:
         nf = SIZES["ctail"]["nf"] if net == "ctail" else fingers.pop(0)
         strips = ["vss" if k % 2 == 0 else net for k in range(nf + 1)]
+        # The ctail strap runs along the row's top edge, towards its capacitor above the tails.
+        if net == "ctail":
+            drain, source = (y + fw - 2.3, y + fw - 0.2), (y + 0.2, y + fw - 2.7)
+        else:
+            drain, source = (y + 0.2, y + 2.3), (y + 2.7, y + fw - 0.2)
         # Rows share gate bands, so every bar spans the longest row and their contacts coincide.
         info = mos(d, x0, y, "n", l, fw, strips, ["nbias"] * nf, {"nbias": side},
-                   tracks=[(net, y + 0.2, y + 2.3), ("vss", y + 2.7, y + fw - 0.2)], bar_to=x2 - SD)
+                   tracks=[(net, *drain), ("vss", *source)], bar_to=x2 - SD)
         # a shorter row's vss strap runs on to the vss column at the right end
-        d.rect("met2", info["x2"], y + 2.7, x2, y + fw - 0.2)
+        d.rect("met2", info["x2"], source[0], x2, source[1])
         bars.append(info["bar"]["nbias"])
+        drains.setdefault(net, []).append((info["x2"], drain))
         trunk = (x0 + 3.0, x0 + 4.0) if net == "tail" else (x0 + 1.0, x0 + 2.0)
-        cuts(d, "via2", trunk[0], y + 0.2, trunk[1], y + 2.3, 0.2, 0.2, 0.09)
-        cuts(d, "via2", x2 - 2.0, y + 2.7, x2 - 0.5, y + fw - 0.2, 0.2, 0.2, 0.09)
-    taps = [y1 + fw + 0.3, y3 + fw + 0.3, -y3 - fw - 0.71, -y1 - fw - 0.71]
+        cuts(d, "via2", trunk[0], drain[0], trunk[1], drain[1], 0.2, 0.2, 0.09)
+        cuts(d, "via2", x2 - 2.0, source[0], x2 - 0.5, source[1], 0.2, 0.2, 0.09)
+    taps = [t0, t1, t2]
     for ty in taps:
         tap(d, x0, ty, x2, ty + 0.41, "p")
         stack(d, x2 - 2.0, ty + 0.04, x2 - 0.5, ty + 0.37, "met1", "met3", margins={"met2": 0.065})
-    d.rect("met3", x0 + 3.0, -y1 - fw + 0.2, x0 + 4.0, y1 + 2.3)
-    d.rect("met3", x0 + 1.0, -y3 - fw + 0.2, x0 + 2.0, LANES["ctail"][1])
-    d.rect("met3", x2 - 2.0, taps[3], x2 - 0.5, taps[0] + 0.41)
+    d.rect("met3", x0 + 3.0, yb + 0.2, x0 + 4.0, LANES["tail"][1])
+    d.rect("met3", x0 + 1.0, LANES["ctail"][0], x0 + 2.0, yc + fw - 0.2)
+    d.rect("met3", x2 - 2.0, t2, x2 - 0.5, t0 + 0.41)
     nb = x2 + 0.8
     for bar in bars:
         d.rect("met1", bar[2] - 0.2, bar[1], nb + 0.3, bar[3])
-    return nb, (taps[0], taps[0] + 0.41)
+    draw_damping_cap(d, st, drains["ctail"][0], (x2 - 2.0, t0 + 0.41, x2 - 0.5))
+    return nb, (t0, t0 + 0.41)
+
+
+def draw_damping_cap(d, st, ctail, vss):
+    """The ctail capacitor above the tails, between the bank and the channel.
+
+    ctail: right end of the ctail row and its strap; vss: the vss trunk's top edge (x1, y, x2).
+    The top plate (met4) is ctail and the bottom plate (met3) joins the vss trunk.
+    """
+    side = SIZES["ctail_cap"]["w"]
+    unit = SIZES["unit"]["w"]
+    left = st.bank_x + PITCH_X * (COLUMNS - 0.5) + unit / 2 + 0.14
+    right = st.channel_x - 0.17
+    room = (right - left - side) / 2
+    assert room >= 1.34, room  # capm.11 to the bank's plates and the channel lines
+    # an origin on a 0.01 um grid keeps every cut row evenly spaced after snapping
+    x1, y1 = round(left + room, 2), round(vss[1] + 1.0, 2)
+    x2, y2 = x1 + side, y1 + side
+    d.rect("capm", x1, y1, x2, y2)
+    d.rect("met3", x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
+    cuts(d, "via3", x1, y1, x2, y2, 0.2, 0.2, 0.35)
+    d.rect("met4", x1 + 0.195, y1 + 0.195, x2 - 0.195, y2 - 0.195)
+    d.rect("met3", vss[0], vss[1] - 0.1, vss[2], y1)
+
+    # ctail strap out to a riser under the plate's left edge
+    row_end, (ty1, ty2) = ctail
+    rx1, rx2 = x1 + 0.5, x1 + 2.5
+    d.rect("met2", row_end, ty1, rx2, ty2)
+    stack(d, rx1, ty1, rx2, ty2, "met2", "met4")
+    d.rect("met4", rx1, ty1, rx2, y1 + 1.0)
 
 
 def matched_pair(d, x, size, source, drains, gates, bar_sides):
@@ -703,7 +743,7 @@ def draw_stage(d, st, bank):
         d.rect("met1", 0.0, bar[1], bar[2], bar[3])
         ports[net] = (0.0, bar[1], 0.5, bar[3])
     pair_box = (info["x1"], info["x2"])
-    cuts(d, "via2", info["x1"], LANES["tail"][0], info["x2"], 0.55, 0.2, 0.2, 0.085)
+    cuts(d, "via2", info["x1"], -0.55, info["x2"], LANES["tail"][1], 0.2, 0.2, 0.085)
 
     # CROSS PAIR
     info = matched_pair(d, st.cross_x, SIZES["cross"], "ctail", ("outp", "outn"), ("outn", "outp"),
@@ -714,7 +754,7 @@ def draw_stage(d, st, bank):
         d.rect("met2", bar[0], y1, bar[2], y2)
         cuts(d, "via", bar[0], bar[1], bar[2], bar[3], 0.15, 0.17, (0.1, 0.055))
     cross_box = (info["x1"], info["x2"])
-    cuts(d, "via2", info["x1"], -0.55, info["x2"], LANES["ctail"][1], 0.2, 0.2, 0.085)
+    cuts(d, "via2", info["x1"], LANES["ctail"][0], info["x2"], 0.55, 0.2, 0.2, 0.085)
 
     # drain straps of both pairs up to the buses
     for x1, x2 in (pair_box, cross_box):
