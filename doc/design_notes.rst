@@ -92,10 +92,22 @@ Re-centring for the drawn core
   pulls it down, and the followers' gate networks ring with them. A 0.34 mA cross-pair tail made it come
   sooner (20 ns), since the smaller ring swing holds the common mode less. Tails of 3.0 mA held the ring mode
   through 40 ns at ss_hot and ss_cold from the same kick in the analog top; 3.2 mA put f(15) at ff_cold at
-  2.40 GHz. The fault is not mended: the core bench, which runs the drawn core alone on an ideal 1.8 V rail,
-  still falls into the relaxation at code 0 at ss_hot (no period in 20 to 30 ns) and ss_cold (1.34 GHz) with
-  3.0 mA tails (``signoff run signoff/vco_core.toml``). The common mode needs its own damping or more tail
-  headroom; that is the next step.
+  2.40 GHz. The core bench, which runs the drawn core alone on an ideal 1.8 V rail, still fell into the
+  relaxation at code 0 at ss_hot (no period in 20 to 30 ns) and ss_cold (1.34 GHz) with 3.0 mA tails
+  (``signoff run signoff/vco_core.toml``), and at ss_hot and ss_cold from its own kick the two stages' common
+  modes swung in anti-phase between 0.6 and 1.4 V at 0.8 GHz with the tails in triode.
+- **Common-mode damping.** A capacitor from each stage's cross-pair tail to vss ends the relaxation. At high
+  frequency it makes the cross pair a diode-connected load for the common mode, while the differential mode
+  sees that node as a virtual ground anyway. It also lowers the frequency (code 0 at tt: 3.07 GHz without and
+  2.96 GHz with 2 pF), so it is kept small. Ideal capacitors of 0.5, 1 and 2 pF settled into the ring mode
+  within 3 to 9 ns at ss_hot, and 2 pF did at ss_cold (scratch runs of the core bench). Each stage now has a
+  1 pF MIM, 22.1 um square. With it the core bench gives f(0) of 2.574 GHz and f(15) of 1.513 GHz at ss_hot
+  (span 51.9%), and 3.152 and 1.848 GHz at ss_cold (span 52.1%) (``signoff sim signoff/vco_core.toml core``,
+  extracted core). From 20 to 30 ns the common mode of ip and in stays within 13 mV at code 0 and 5 mV at
+  code 15 at ss_hot, and within 17 mV at code 0 at ss_cold, with Q lagging I by 90.0 to 90.1 degrees. The tail
+  node sits at 0.24 to 0.26 V and the cross-pair tail at 0.38 to 0.42 V at ss_hot, and at 0.19 to 0.21 V and
+  0.31 to 0.33 V at ss_cold (scratch copy of the core bench). tt, ff_cold and the analog top have not been
+  rerun with the capacitor.
 - **Coverage on the extracted core.** With 3.0 mA tails the CI run's band bench gives f(0) of 2.608 GHz at
   ss_hot and f(15) of 2.315 GHz at ff_cold, against 2.50 and 2.38 GHz, and a largest step (code 0 to 1) of
   3.74% at tt.
@@ -168,6 +180,19 @@ stage i mirrored, and the ring links cross in the gap between the stages.
   controlled source on the schematic's path (``xi.tail``) met no node and voided the operating point. The band
   bench starts the bank drains low by stepping the code from 15 to 0 at 2 ns instead of an ``.ic``, and its
   headroom replicas copy the flat nets.
+- **Device count.** Magic extracts every gate finger as its own transistor, and ngspice's time grows with the
+  count. The 5 um tail and cross-pair-tail fingers were 350 of the core's 672 nfets. They are now 12.5 um
+  fingers (60 and 10 a stage, same width and length) in two tail rows and one cross-pair-tail row, so the
+  extracted core has 462 nfets and 16 pfets. With 25 um fingers the 30-finger tail row and the 5-finger
+  cross-pair tail would not stack within the middle row beside the banks, and side by side they would widen
+  every stage by 6.5 um. The cross-pair tail lane moved above the axis, since its row is now at the top.
+- **Damping capacitor placement.** The 1 pF MIM sits above the tails, in the free corner between the bank and
+  the control channel where no met3 runs. Magic's capm.11 (1.34 um to unrelated met3) leaves 1.36 um a side.
+  Its bottom plate joins the tails' vss trunk, and a met4 riser takes its top plate to the cross-pair tail's
+  strap. It is square because LVS compares w and l each to 1%.
+- **Cut rows off the grid.** The capacitor's first origin was off the 0.01 um grid, so its via3 centres and
+  those of the riser's via2 snapped unevenly, and KLayout reported 992 cuts 0.195 um apart (via2.2, via3.2).
+  The origin is now rounded to 0.01 um.
 
 Open design targets
 -------------------
@@ -225,5 +250,7 @@ With the core extracted, under the full load of ``.ci/run`` on this machine's 8 
 band bench took about 2.5 to 3.5 minutes a 25 ns transient (7 at ss_hot, ss_cold and ff_cold, 11 at tt), the
 function bench about the same a run (three runs), and the start-up bench did not finish its 368 ns within
 30 minutes at any corner. The core bench took about 5 minutes a corner (two runs) in ``signoff run
-signoff/vco_core.toml``. ldo_loop and ldo_startup take seconds, since they hold no drawn cell. The first cut's
+signoff/vco_core.toml``. With the 12.5 um tail fingers it took 178 s at ss_hot and 188 s at ss_cold
+(``signoff sim``, the two corners in parallel beside one other ngspice run on the machine), and a single 30 ns
+run about 2 minutes. ldo_loop and ldo_startup take seconds, since they hold no drawn cell. The first cut's
 schematic figures were 18 s a 40 ns band run and 440 s for the start-up bench at tt.

@@ -30,8 +30,10 @@ differential tune input. The ring runs from a 1.8 V rail made by an on-chip LDO 
 Each stage is an lvt differential pair whose loads are lvt source followers with a res_high_po gate resistor.
 The follower looks inductive, and a triode pfet across the gate resistor, driven from the V/I converter, tunes
 that inductance. A cross-coupled lvt pair on each stage's outputs supplies the negative conductance that the
-followers' loss would otherwise leave the ring short of. The ring is stopped by shunt switches across each
-stage's outputs while every tail stays biased, so enabling it charges no tail gate and steps no load current.
+followers' loss would otherwise leave the ring short of. A 1 pF MIM from that pair's tail to vss damps the
+common mode, because at high frequency it makes the cross pair a diode-connected load for it. The ring is
+stopped by shunt switches across each stage's outputs while every tail stays biased, so enabling it charges no
+tail gate and steps no load current.
 While the ring is stopped the divider is held static, and a switch bypasses the low-pass that keeps the bias
 reference's noise off the ring's tails, so the filter has settled long before reset release. The tuning
 converter answers the tune difference only, and while tune_hold is asserted its inputs sit at an internal
@@ -76,11 +78,13 @@ every corner reaches 2.44 GHz with the 2% margins of the frequency plan. The lar
 3.7% at tt. Regulator rejection at 1 MHz is -35.4 dB at ss_hot and -38.7 dB at tt, and the gain margin at
 least 20.2 dB. The tune common mode moves the ring by 0.041 of the differential step at tt.
 
-The drawn core (`signoff run signoff/vco_core.toml`) passes KLayout and Magic DRC, LVS and extraction; its area
-is 27,518 um² with 2,549 fF of wiring capacitance (`signoff run signoff/vco_core.toml` on this work), and an earlier
-extraction of the same floorplan put about 164 fF on each ring node at tt. Its `bank_span` row holds at tt (50.0%) and ff_cold
-(46.6%), but from the core bench's kick the core alone falls into a common-mode relaxation at code 0 at ss_hot
-and ss_cold, which is open in `signoff/pending` with every part not built yet.
+The drawn core passes KLayout and Magic DRC, LVS and extraction; its area is 27,518 um² with 2,574 fF of
+wiring capacitance and 478 MOS devices once extracted (`signoff run signoff/vco_core.toml --only
+lock,drc,lvs,pex` on this work), and an earlier extraction of the same floorplan put about 164 fF on each ring
+node at tt. Before the cross-pair tail capacitors, the core bench's kick put the core alone into a common-mode
+relaxation at code 0 at ss_hot and ss_cold. With them the ring mode holds there and `bank_span` is 51.9% at
+ss_hot and 52.1% at ss_cold (`signoff sim` of the core bench); tt and ff_cold have not been rerun since, and
+the row is still open in `signoff/pending`.
 
 ## Pins
 
