@@ -42,9 +42,21 @@ test: build venv pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side to share the cores; each one's output is printed whole when all are done.
 signoff: build venv layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || failed=1; \
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build

@@ -10,118 +10,108 @@ set freq_list = ( )
 set ratio_list = ( )
 set margin_list = ( )
 
-* CODES 0 AND 15
-* Order of freq_list: code 0 at tune 0, +0.4, -0.4, then code 15 likewise, then code 8, then the typical
-* corner's code 1, code 0 from drains at 0 V, and the common-mode and differential steps.
-foreach code_value 0 15
+* CODES 0, 15 AND 8
+* Order of freq_list: code 0 at tune 0, +0.4, -0.4, then code 15 likewise, then code 8 at zero tune, then the
+* typical corner's code 1, code 0 from drains at 0 V, and the common-mode and differential steps.
+foreach code_value 0 15 8
   foreach tune_value 0 0.4 -0.4
-    alterparam code = $code_value
-    alterparam tune = $tune_value
-    reset
-    save v(outi_p) v(outi_n) v(div_clk)
-    save @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    save @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
-    tran 2p 25n 0 10p
-    let outi = v(outi_p) - v(outi_n)
-    meas tran rise_a when outi=0 td=16n rise=1
-    meas tran rise_b when outi=0 td=16n rise=11
-    let ring_period = (rise_b - rise_a) / 10
-    let freq = 1 / ring_period
-    set freq_list = ( $freq_list $&freq )
-
-    * Divide ratio over one output period of the divider chain, at zero tune
-    if abs($tune_value) lt 0.01
-      meas tran div_a when v(div_clk)=0.9 td=2n rise=1
-      meas tran div_b when v(div_clk)=0.9 td=2n rise=2
-      let ratio = (div_b - div_a) / ring_period
-      set ratio_list = ( $ratio_list $&ratio )
+    set skip = 0
+    if $code_value eq 8
+      if abs($tune_value) gt 0.01
+        set skip = 1
+      end
     end
+    if $skip eq 0
+      alterparam code = $code_value
+      alterparam tune = $tune_value
+      reset
+      save v(outi_p) v(outi_n) v(div_clk) v(vdd3v3)
+      save @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      save @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      save @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      save @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      save @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
+      tran 2p 25n 0 10p
+      let outi = v(outi_p) - v(outi_n)
+      meas tran rise_a when outi=0 td=16n rise=1
+      meas tran rise_b when outi=0 td=16n rise=11
+      let freq = 10 / (rise_b - rise_a)
+      set freq_list = ( $freq_list $&freq )
 
-    * Least Vds - Vdsat over the last 9 ns of the pair, followers and tail of stage i
-    let excess_pair_p = @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let excess_pair_n = @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let excess_follow_p = @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let excess_follow_n = @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let excess_tail = @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
-    meas tran least_pair_p min excess_pair_p from=16n to=25n
-    meas tran least_pair_n min excess_pair_n from=16n to=25n
-    meas tran least_follow_p min excess_follow_p from=16n to=25n
-    meas tran least_follow_n min excess_follow_n from=16n to=25n
-    meas tran least_tail min excess_tail from=16n to=25n
-    let margin = min(min(min(least_pair_p, least_pair_n), min(least_follow_p, least_follow_n)), least_tail)
-    set margin_list = ( $margin_list $&margin )
+      * Divide ratio at zero tune: rising zero crossings of the ring within the last whole period of div_clk.
+      * The first periods after the operating point can be irregular while the divider's latches leave their
+      * balanced state.
+      if abs($tune_value) lt 0.01
+        let divider = v(div_clk)
+        let last = length(outi) - 1
+        let div_before = divider[0,last-1] - 0.9
+        let div_after = divider[1,last] - 0.9
+        let div_rises = (div_before lt 0) * (div_after ge 0) * (time[1,last] gt 1e-9)
+        let div_times = div_rises * (time[0,last-1] - div_before * (time[1,last] - time[0,last-1]) / (div_after - div_before + 1e-12))
+        let div_b = vecmax(div_times)
+        let div_a = vecmax(div_times * (div_times lt div_b - 1e-12))
+        let before = outi[0,last-1]
+        let after = outi[1,last]
+        let crossing = time[0,last-1] - before * (time[1,last] - time[0,last-1]) / (after - before + 1e-12)
+        let ring_rises = (before lt 0) * (after ge 0) * (crossing ge div_a) * (crossing lt div_b)
+        let ratio = mean(ring_rises) * length(ring_rises)
+        set ratio_list = ( $ratio_list $&ratio )
+      end
+
+      * Least Vds - Vdsat over the last 9 ns of the pair, followers and tail of stage i
+      let excess_pair_p = @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let excess_pair_n = @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let excess_follow_p = @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let excess_follow_n = @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let excess_tail = @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
+      meas tran least_pair_p min excess_pair_p from=16n to=25n
+      meas tran least_pair_n min excess_pair_n from=16n to=25n
+      meas tran least_follow_p min excess_follow_p from=16n to=25n
+      meas tran least_follow_n min excess_follow_n from=16n to=25n
+      meas tran least_tail min excess_tail from=16n to=25n
+      let margin = min(min(min(least_pair_p, least_pair_n), min(least_follow_p, least_follow_n)), least_tail)
+      set margin_list = ( $margin_list $&margin )
+      meas tran supply find v(vdd3v3) at=1n
+    end
   end
 end
-
-* CODE 8
-alterparam code = 8
-alterparam tune = 0
-reset
-save v(outi_p) v(outi_n) v(div_clk) v(vdd3v3)
-tran 2p 25n 0 10p
-let outi = v(outi_p) - v(outi_n)
-meas tran rise_a when outi=0 td=16n rise=1
-meas tran rise_b when outi=0 td=16n rise=11
-let freq = 10 / (rise_b - rise_a)
-set freq_list = ( $freq_list $&freq )
-meas tran div_a when v(div_clk)=0.9 td=2n rise=1
-meas tran div_b when v(div_clk)=0.9 td=2n rise=2
-let ratio = (div_b - div_a) * freq
-set ratio_list = ( $ratio_list $&ratio )
-meas tran supply find v(vdd3v3) at=1n
 set typical = 0
 if abs(supply - 3.3) lt 0.01
   set typical = 1
 end
 
 * TYPICAL CORNER ONLY
-* Code 1, the drains started low and the tune common mode run at the typical corner alone, to keep CI time.
+* Code 1 (the bank's largest step is between codes 0 and 1, where the capacitance is least), code 0 with every
+* drain held at 0 V by code 15 until 2 ns, and a 0.1 V common-mode step against a 0.1 V differential step at
+* code 8, at the typical corner alone to keep CI time.
 if $typical eq 1
-  * The bank's largest step is between codes 0 and 1, where the capacitance is least.
-  alterparam code = 1
-  reset
-  save v(outi_p) v(outi_n)
-  tran 2p 25n 0 10p
-  let outi = v(outi_p) - v(outi_n)
-  meas tran rise_a when outi=0 td=16n rise=1
-  meas tran rise_b when outi=0 td=16n rise=11
-  let freq = 10 / (rise_b - rise_a)
-  set freq_list = ( $freq_list $&freq )
-
-  * Code 15 holds every drain at 0 V until 2 ns, then the bank steps to code 0.
-  alterparam code = 0
-  alterparam code_start = 15
-  reset
-  tran 2p 25n 0 10p
-  let outi = v(outi_p) - v(outi_n)
-  meas tran rise_a when outi=0 td=16n rise=1
-  meas tran rise_b when outi=0 td=16n rise=11
-  let freq = 10 / (rise_b - rise_a)
-  set freq_list = ( $freq_list $&freq )
-  alterparam code_start = -1
-
-  * A 0.1 V common-mode step against a 0.1 V differential step, both from the code-8 run.
-  alterparam code = 8
-  alterparam tune_cm = 1.0
-  reset
-  tran 2p 25n 0 10p
-  let outi = v(outi_p) - v(outi_n)
-  meas tran rise_a when outi=0 td=16n rise=1
-  meas tran rise_b when outi=0 td=16n rise=11
-  let freq = 10 / (rise_b - rise_a)
-  set freq_list = ( $freq_list $&freq )
-  alterparam tune_cm = 0.9
-  alterparam tune = 0.1
-  reset
-  tran 2p 25n 0 10p
-  let outi = v(outi_p) - v(outi_n)
-  meas tran rise_a when outi=0 td=16n rise=1
-  meas tran rise_b when outi=0 td=16n rise=11
-  let freq = 10 / (rise_b - rise_a)
-  set freq_list = ( $freq_list $&freq )
+  foreach variant 1 2 3 4
+    alterparam code = 8
+    alterparam code_start = -1
+    alterparam tune_cm = 0.9
+    alterparam tune = 0
+    if $variant eq 1
+      alterparam code = 1
+    end
+    if $variant eq 2
+      alterparam code = 0
+      alterparam code_start = 15
+    end
+    if $variant eq 3
+      alterparam tune_cm = 1.0
+    end
+    if $variant eq 4
+      alterparam tune = 0.1
+    end
+    reset
+    save v(outi_p) v(outi_n)
+    tran 2p 25n 0 10p
+    let outi = v(outi_p) - v(outi_n)
+    meas tran rise_a when outi=0 td=16n rise=1
+    meas tran rise_b when outi=0 td=16n rise=11
+    let freq = 10 / (rise_b - rise_a)
+    set freq_list = ( $freq_list $&freq )
+  end
 end
 
 * FIGURES

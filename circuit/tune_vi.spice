@@ -42,7 +42,7 @@ xin_p vctrl gate_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=10 ad=11
 xin_n fold gate_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=10 ad=11.6 as=11.6 pd=45.8 ps=45.8
 xtail_p src_p vss vss sky130_fd_pr__res_high_po w=1.41 l=8.77 ; 2.3 kOhm
 xtail_n src_n vss vss sky130_fd_pr__res_high_po w=1.41 l=8.77
-xdeg src_p src_n vss sky130_fd_pr__res_high_po w=1.41 l=11.8 ; 3.0 kOhm
+xdeg src_p src_n vss sky130_fd_pr__res_high_po w=1.41 l=6 ; 1.6 kOhm, so the output diode turns off before -0.4 V at every corner
 
 * FOLDING MIRROR
 * The tune_n drain current is folded onto vctrl, so the common mode cancels and the difference counts twice.

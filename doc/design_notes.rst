@@ -29,6 +29,12 @@ Tuning converter
   are res_high_po resistors, so nbias is not used in tune_vi and its gain follows the input pair's threshold
   over the corners.
 - **Output offset.** The pair drains sat at unequal voltages. A matching dummy diode pfet sits on the other side.
+- **tune_down under 5% at ff, 3.6 V, -40 C, high passives.** At the fast corners the output diode still
+  conducted at -0.4 V (vctrl 1.02 to 1.11 V against 1.24 V at tt), because the centre current there is larger
+  than the pair's swing, so the triode pfets never turned off and the band bench gave 4.60% at that crossing.
+  The degeneration resistor went from 3.0 to 1.6 kOhm. The diode now turns off before -0.4 V at every corner
+  (vctrl 1.27 to 1.54 V, DC runs of the converter alone), vctrl at zero tune moved by less than 1 mV, and the
+  crossing gives 5.04% (band bench).
 
 Regulator and bias
 ------------------
@@ -106,11 +112,14 @@ Re-centring for the drawn core
   extracted core). From 20 to 30 ns the common mode of ip and in stays within 13 mV at code 0 and 5 mV at
   code 15 at ss_hot, and within 17 mV at code 0 at ss_cold, with Q lagging I by 90.0 to 90.1 degrees. The tail
   node sits at 0.24 to 0.26 V and the cross-pair tail at 0.38 to 0.42 V at ss_hot, and at 0.19 to 0.21 V and
-  0.31 to 0.33 V at ss_cold (scratch copy of the core bench). tt, ff_cold and the analog top have not been
-  rerun with the capacitor.
-- **Coverage on the extracted core.** With 3.0 mA tails the CI run's band bench gives f(0) of 2.608 GHz at
-  ss_hot and f(15) of 2.315 GHz at ff_cold, against 2.50 and 2.38 GHz, and a largest step (code 0 to 1) of
-  3.74% at tt.
+  0.31 to 0.33 V at ss_cold (scratch copy of the core bench). With the capacitors the core bench holds the
+  ring mode at all four corners, span 45.9% (ff_cold) to 52.0% (``signoff run signoff/vco_core.toml`` in the
+  work tree), and the analog top meets every row that has a bench at every corner (the work-tree run below).
+  The capacitor also raised the swing at the mixer gates, to 978 mVpp at ff_cold from 820.
+- **Coverage on the extracted core.** With 3.0 mA tails and the damping capacitors the band bench gives f(0)
+  of 2.569 GHz at ss_hot and f(15) of 2.312 GHz at ff_cold, against 2.50 and 2.38 GHz, and a largest step
+  (code 0 to 1) of 3.55% at tt (``signoff run signoff/jerboa_iq.toml -j 5`` in the work tree, called the
+  work-tree run below). Before the capacitors the same bench gave 2.608 and 2.315 GHz.
 - **Off bank drains floated.** An off switch's drain had no DC path, so code 0 depended on the drains' history.
   Each bit's drain now has a res_high_po to the inverted bit, 80 kOhm for bit 0 and halved for each bit, so
   every drain settles in about 3.3 ns and carries no current while its switch is on. A uniform 20 kOhm left
@@ -197,37 +206,122 @@ stage i mirrored, and the ring links cross in the gap between the stages.
 Open design targets
 -------------------
 
-These are design targets of the plan, not rows of the specification, still missed; figures name their run.
+These are design targets of the plan, not rows of the specification. Figures come from the work-tree run
+(extracted core) unless another run is named.
 
-- Swing of 900 mVpp at every corner: 819.6 mVpp at ff_cold (landing code 13, 2.43 GHz), 929.6 at tt (function
-  bench of the CI run below, extracted core).
-- Regulator rejection of -36 dB at every corner: -35.5 dB at ss_hot (``signoff sim`` of ldo_loop, schematic
-  regulator with the 1.25 pF Miller capacitor). With the first cut's pushing of 308 MHz/V at ss_hot the spur
-  estimate is about -31.7 dBc, short of the -32 dBc target; the pushing of the re-centred core is not measured
-  yet.
-- Rail movement at enable of 20 mV: 21.7 mV at tt (``signoff sim`` of startup, schematic core, 3.4 mA tails).
-  The rail's average moves by 0.02 mV and its steady ripple is 10.9 mVpp, so there is no lasting step; the
-  excursion comes in the first nanoseconds while the ring's swing grows, and we have not separated it further.
-- Tuning of 6% each way: tune_up is 5.70% at tt and 5.71% at ss_hot, tune_down 5.68% at ff_cold (band bench
-  of the CI run below, extracted core); both rows hold their 5% limit.
-- Drain start within 0.1%: code 0 runs 0.57% slower when its drains start at 0 V from code 15 at 2 ns than
-  from the operating point (tt, band bench of the CI run). The drains settle in 3.3 ns by design, so the
-  difference measured from 16 ns is mostly the ring's own settling from two different starts; a longer run
-  would separate the two, and was not made.
-- The band bench prints ``tune_cm_ratio`` (0.041 at tt, met) and ``drain_start_shift_pct`` at tt only, to keep
-  CI time; the tune converter's own runs gave a ratio of 0.025 to 0.045 at the four corners (schematic).
-- Crossings and the 100-sample mismatch run on the drawn core have not been run (``signoff/pending``). The only
-  crossing record is one ``signoff sim`` of band at the five crossings on the schematic core with 3.4 mA tails
-  and no wiring estimate (``make crossings`` configuration): the divide ratio was 16 within 0.006 at codes 0,
-  1, 8 and 15 wherever the bench finished; the common-mode relaxation stopped it at ss, 3.0 V, -40 C, low
-  passives and at ss, 3.6 V, 85 C, high passives; tune_up was 4.5% and 4.2% at ff, 3.0 V, 85 C with low and
-  high passives, and tune_down 4.3% at ff, 3.6 V, -40 C, high passives, on that fast schematic core.
+- Swing of 900 mVpp at every corner: met, 978.4 mVpp at ff_cold (landing code 13, 2.425 GHz) and 1110.5 at tt.
+- Tuning of 6% each way: tune_up is 6.36% at tt and above elsewhere, met; tune_down is 5.88% at ff_cold and
+  6.59% or more at the other corners, so the target is missed at ff_cold. Both rows hold their 5% limit.
+- Regulator rejection of -36 dB at every corner: -35.4 dB at ss_hot (-38.7 at tt, -42.4 at ff_cold), missed.
+  The gain margin is 21.3 dB or more. The pushing of the drawn core is not measured yet, so the spur estimate
+  waits for the spur bench.
+- Rail movement at enable of 20 mV: 18.5 mV at ss_cold and 19.7 at ss_hot, but 22.2 mV at tt and 24.7 at
+  ff_cold, missed. The rail's average moves by at most 0.14 mV and its steady ripple is 7.5 to 14.0 mVpp, so
+  there is no lasting step; the excursion comes in the first nanoseconds while the ring's swing grows, and we
+  have not separated it further.
+- Drain start within 0.1%: code 0 runs 0.65% slower when its drains start at 0 V from code 15 at 2 ns than
+  from the operating point (tt). The drains settle in 3.3 ns by design, so the difference measured from 16 ns
+  is mostly the ring's own settling from two different starts; a longer run would separate the two, and was
+  not made.
+- Tune common mode within 0.1 of the differential: 0.042 at tt, met. The band bench prints it and the drain
+  start at tt only, to keep CI time; the tune converter's own runs gave 0.025 to 0.045 at the four corners
+  (schematic).
+
+Crossings and mismatch
+----------------------
+
+The crossings run in ``crossings/jerboa_iq.toml`` (``make crossings``) on the extracted core, with the ring's
+cross-pair tail capacitors. The function, ldo_loop and ldo_startup figures below come from
+``signoff sim crossings/jerboa_iq.toml function band ldo_loop ldo_startup`` at the five crossings and the
+start-up figures from ``signoff sim crossings/jerboa_iq.toml startup --corner ff_hot_3v0_low``, both made
+before the converter's degeneration change, which leaves vctrl at zero tune within 1 mV. The band figures come
+from a second ``signoff sim`` of band at the five crossings with the converter change and the band bench of
+this commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Swing (mVpp)
+     - tune_up (%)
+     - tune_down (%)
+     - Span (%)
+     - Headroom (mV)
+     - Phase margin (deg)
+     - Peak (V)
+   * - ss, 3.0 V, -40 C, low passives
+     - 1046
+     - 8.47
+     - 8.60
+     - 40.4
+     - 59
+     - 87.3
+     - 1.963
+   * - ff, 3.0 V, 85 C, low passives
+     - 843
+     - 6.20
+     - 9.48
+     - 44.3
+     - 149
+     - 87.7
+     - 1.911
+   * - ff, 3.0 V, 85 C, high passives
+     - 943
+     - 5.89
+     - 8.67
+     - 56.3
+     - 153
+     - 102.9
+     - 1.885
+   * - ff, 3.6 V, -40 C, high passives
+     - 1189
+     - 6.65
+     - 5.04
+     - 58.8
+     - 152
+     - 95.5
+     - 1.919
+   * - ss, 3.6 V, 85 C, high passives
+     - 1181
+     - 7.19
+     - 9.98
+     - 51.8
+     - 47
+     - 99.9
+     - 1.917
+
+- Every row with a bench is met at every crossing. The least margins are the span at ss, 3.0 V, -40 C, low
+  passives (40.4%), tune_down at ff, 3.6 V, -40 C, high passives (5.04%) and the peak of the rail
+  at start-up at ss, 3.0 V, -40 C, low passives (1.963 V against 1.98 V). Supply current is 14.8 mA at most,
+  and the regulator settles within 0.87 us.
+- The divide ratio is exactly 16 at codes 0, 8 and 15 at every crossing (band bench, counted over the last
+  whole period of div_clk).
+- Start-up at ff, 3.0 V, 85 C, low passives, the crossing with the highest window count: full swing 5.6 ns
+  after enable, first count 14 against 14.56 from the simulated frequency, first step right, no div_clk edge
+  while the ring was stopped.
+- The design targets are missed at some crossings: swing 843 mVpp at ff, 3.0 V, 85 C, low passives (900),
+  tune_up 5.89% and tune_down 5.04% (6%).
+
+``make mismatch`` ran the quadrature bench with 100 mismatch samples at tt (``signoff sim signoff/jerboa_iq.toml
+quadrature --corner tt --samples 100``, extracted core, before the converter change): the phase of Q behind
+I was 90.02 degrees on average with a sigma of 0.21 degrees, from 89.56 to 90.51, so the worst error was
+0.51 degrees (sample 9, the same as the 16-sample row in CI). The run took 35 minutes on three cores.
 
 Benches
 -------
 
 - **Start-up transient stalled at 10 ns** ("timestep too small"). The 10 ps samples of the seeded noise
   sources made breakpoints that coincided with the reference clock's edges. The samples start 3.3 ps late.
+- **Largest step of 10 ps.** With the core extracted a 25 ns run took about two minutes at the benches' first
+  4 ps largest step. The benches now let the step grow to 10 ps. At code 8 and tt on the extracted core
+  (scratch copy of the band bench's code-8 run) the ring ran at 2.2519 GHz with 2 ps steps, 2.2515 with 4 ps,
+  2.2507 with 6 ps, 2.2492 with 10 ps and 2.2373 with 20 ps, and the run took 114 s at 4 ps against 52 s at
+  10 ps. The 10 ps figures are 0.12% low, which is small beside every margin of the band.
+- **Start-up noise only around enable.** The start-up bench's seeded noise sources made a breakpoint every
+  10 ps for all 368 ns, although the ring is stopped before enable and at full swing soon after it.
+  bench/startup.py now writes the samples (numpy, fixed seeds) as PWL sources from 95 to 140 ns, around enable
+  at 110 ns, with the same density as before. At tt on the extracted core the bench took 15.6 minutes with it
+  (``signoff sim``, before the tail fingers were widened), where the old bench had not finished in 24.
 - **Co-simulation in one analysis only.** Icarus behind d_cosim can run once in an ngspice process, so a
   .noise analysis before the transient leaves the logic dead ("This VVP simulation has already run").
   The start-up bench is a command that runs the noise deck and the transient deck as two ngspice runs.

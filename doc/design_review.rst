@@ -141,7 +141,7 @@ unless the row says extracted.
        ss_hot to 2.34 to 2.44 GHz; the drawn wiring then put about 160 fF more on each node.
      - Deep n-wells on vreg. The layout script writes the junction that the extraction lacks into
        ``layout/vco_core_wells.spice``, beside the core in the analog top and the core bench. Re-centred with
-       smaller followers and shunts, 3.4 mA tails and 4.3 um bank units.
+       smaller followers and shunts, 3.0 mA tails and 4.3 um bank units.
      - ``band`` on the extracted core: ``f0_ghz`` at ss_hot at least 2.50, ``f15_ghz`` at ff_cold at most
        2.38. Design notes compare Magic's ring-node capacitance with the junction's.
    * - T2
@@ -206,23 +206,27 @@ unless the row says extracted.
      - high
      - At ff, 3.0 V, 85 C, low passives the divider divided by 2 to 6 at code 15.
      - Pre-buffer gain of about 2 and 1.8 kOhm stage-1 latch loads.
-     - ``band`` prints the divide ratio at codes 0, 1, 8 and 15; ``make crossings``.
+     - ``band`` counts the ring's periods within the last whole period of div_clk at codes 0, 8 and 15 (16
+       at every corner and crossing); ``make crossings``.
    * - X2
      - high
      - From the band bench's kick the ring fell into a slow relaxation, all four nodes swinging together
        between 0.4 and 1.55 V with the pairs and tail in triode: on the schematic at ss, 3.0 V, -40 C, low
        passives and at ss, 3.6 V, 85 C, high passives, and on the extracted core with 3.4 mA tails at ss_hot
        after 25 ns of the ring mode.
-     - Open. Tails at 3.0 mA with the cross pair at 0.5 mA hold the ring mode from the kick in the analog top
-       at every corner, but the core bench (ideal 1.8 V rail) still falls into the relaxation at code 0 at
-       ss_hot and ss_cold. A 0.34 mA cross-pair tail held it in the analog top but cut the swing at the mixer
-       gates to 310 to 360 mVpp at ff_cold, code 15.
-     - ``band`` at every corner (finishes); ``core`` in ``signoff/vco_core.toml`` (fails, pending).
+     - Fixed. The relaxation is the two stages' common modes swinging in anti-phase at about 0.8 GHz, where
+       the tail nodes' capacitance leaves the pairs little common-mode rejection. A 1 pF MIM from each
+       cross-pair tail to vss makes the cross pair a diode-connected load for the common mode at high
+       frequency, while the differential mode sees that node as a virtual ground. The ring mode now holds
+       from the kick at every corner in the core bench and the analog top.
+     - ``core`` in ``signoff/vco_core.toml`` at every corner (span 45.9 to 52.0%); ``band`` at every corner
+       and crossing (finishes, one period found at every code).
    * - X3
      - medium
      - At one crossing tune_down fell under 5%, and at another the swing was within 2% of 800 mV.
-     - The converter's zero-tune current was raised for the downward range, and the output buffers' loads
-       went to 0.55 kOhm. The crossings have not been run again on the drawn core (pending).
+     - The converter's degeneration went from 3.0 to 1.6 kOhm, so its output diode turns off before -0.4 V
+       at every corner, and the output buffers' loads went to 0.55 kOhm. On the drawn core the least
+       tune_down over the crossings is 5.04% and the least swing 843 mVpp.
      - ``make crossings`` (``function``, ``band``), figures in the design notes.
 
 Review of the plan after the first cut

@@ -49,42 +49,37 @@ capacitance that Magic's extraction does not hold, which the analog top places b
 
 ## Results
 
-From `.ci/run` in a fresh clone of this work's main on this machine (the `signoff run` of
-`signoff/jerboa_iq.toml`), with `vco_core` extracted from its layout and every other block as its schematic.
-The worst corner of tt, ss_hot, ss_cold and ff_cold is given, except where a row holds at tt alone.
+From `signoff run signoff/jerboa_iq.toml` and `signoff run signoff/vco_core.toml` on this work, with
+`vco_core` extracted from its layout and every other block as its schematic. The worst corner of tt, ss_hot,
+ss_cold and ff_cold is given, except where a row holds at tt alone.
 
 | Row | Limit | Result | Corner | From | Run |
 |---|---|---|---|---|---|
-| function_typical: I/Q swing at the mixer gates | ≥ 800 mVpp | 930 mVpp | tt | extracted core | function |
-| function: the same at every corner, code 8 and landing code | ≥ 800 mVpp | 820 mVpp | ff_cold, code 13 | extracted core | function |
-| supply_current | ≤ 16 mA | 14.0 mA | tt | extracted core | function |
-| tune_up at codes 0 and 15, +0.4 V | ≥ 5% | 5.70% | tt | extracted core | band |
-| tune_down at codes 0 and 15, -0.4 V | ≥ 5% | 5.68% | ff_cold | extracted core | band |
-| bank_span, code 0 to 15 | ≥ 40% | 46.6% | ff_cold | extracted core | band |
-| headroom: least Vds - Vdsat of pair, followers and tail | ≥ 0 mV | 61 mV | ss_hot | extracted core | band |
-| quadrature_error, 16 mismatch samples | ≤ 3° | 0.34° | tt | extracted core | quadrature |
-| ldo_stability, ring running and stopped | ≥ 45° | 95.0° | ff_cold | extracted core | ldo_loop |
-| ldo_startup: settling after a 1 us and a 10 ms ramp | ≤ 10 us | 0.90 us | ss_cold | schematic | ldo_startup |
-| ldo_overshoot | ≤ 1.98 V | 1.939 V | ff_cold | schematic | ldo_startup |
-| startup rows | | not measured | | extracted core | startup |
+| function_typical: I/Q swing at the mixer gates | ≥ 800 mVpp | 1110 mVpp | tt | extracted core | function |
+| function: the same at every corner, code 8 and landing code | ≥ 800 mVpp | 978 mVpp | ff_cold, code 13 | extracted core | function |
+| supply_current | ≤ 16 mA | 14.5 mA | tt | extracted core | function |
+| startup_time: full swing after enable | ≤ 20 ns | 5.6 ns | ss_hot | extracted core | startup |
+| startup_count: first count against the simulated frequency | ≤ 1 | 0.69 | ss_cold | extracted core | startup |
+| startup_direction: first step toward 2.44 GHz | 1 | 1 | every corner | extracted core | startup |
+| tune_up at codes 0 and 15, +0.4 V | ≥ 5% | 6.36% | tt | extracted core | band |
+| tune_down at codes 0 and 15, -0.4 V | ≥ 5% | 5.88% | ff_cold | extracted core | band |
+| bank_span, code 0 to 15 | ≥ 40% | 45.9% | ff_cold | extracted core | band |
+| headroom: least Vds - Vdsat of pair, followers and tail | ≥ 0 mV | 46 mV | ss_hot | extracted core | band |
+| quadrature_error, 16 mismatch samples | ≤ 3° | 0.51° | tt | extracted core | quadrature |
+| ldo_stability, ring running and stopped | ≥ 45° | 93.5° | ff_cold | extracted core | ldo_loop |
+| ldo_startup: settling after a 1 us and a 10 ms ramp | ≤ 10 us | 0.91 us | ss_cold | schematic | ldo_startup |
+| ldo_overshoot | ≤ 1.98 V | 1.938 V | ff_cold | schematic | ldo_startup |
+| bank_span of the drawn core alone (`signoff/vco_core.toml`) | ≥ 40% | 45.9% | ff_cold | extracted core | core |
 
-The start-up bench, 368 ns of the whole IP with the logic, ran past its 30-minute limit at every corner in
-that run, so its rows were not judged there; its limit is now 90 minutes, and that has not been run yet. On
-the schematic core (3.4 mA tails, tt, `signoff sim`) it gave full swing 3.9 ns after enable, a count error of
-0.40 and a right first step, with no div_clk edge while the ring was stopped.
+Other figures of the same runs: f(0) is 2.57 GHz at ss_hot and f(15) 2.31 GHz at ff_cold, so every corner
+reaches 2.44 GHz with the 2% margins of the frequency plan. The largest bank step (code 0 to 1) is 3.5% at tt.
+Regulator rejection at 1 MHz is -35.4 dB at ss_hot and -38.7 dB at tt, and the gain margin at least 21.3 dB.
+The tune common mode moves the ring by 0.042 of the differential step at tt. div_clk makes no edge while the
+ring is stopped, at any corner.
 
-Other figures of the same run (extracted core): f(0) is 2.61 GHz at ss_hot and f(15) 2.32 GHz at ff_cold, so
-every corner reaches 2.44 GHz with the 2% margins of the frequency plan. The largest bank step (code 0 to 1) is
-3.7% at tt. Regulator rejection at 1 MHz is -35.4 dB at ss_hot and -38.7 dB at tt, and the gain margin at
-least 20.2 dB. The tune common mode moves the ring by 0.041 of the differential step at tt.
-
-The drawn core passes KLayout and Magic DRC, LVS and extraction; its area is 27,518 um² with 2,574 fF of
-wiring capacitance and 478 MOS devices once extracted (`signoff run signoff/vco_core.toml --only
-lock,drc,lvs,pex` on this work), and an earlier extraction of the same floorplan put about 164 fF on each ring
-node at tt. Before the cross-pair tail capacitors, the core bench's kick put the core alone into a common-mode
-relaxation at code 0 at ss_hot and ss_cold. With them the ring mode holds there and `bank_span` is 51.9% at
-ss_hot and 52.1% at ss_cold (`signoff sim` of the core bench); tt and ff_cold have not been rerun since, and
-the row is still open in `signoff/pending`.
+The drawn core passes KLayout and Magic DRC, LVS and extraction. Its area is 27,518 um² with 2,574 fF of
+wiring capacitance and 478 MOS devices once extracted, and an earlier extraction of the same floorplan put
+about 164 fF on each ring node at tt.
 
 ## Pins
 
