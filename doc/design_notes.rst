@@ -113,13 +113,13 @@ Re-centring for the drawn core
   code 15 at ss_hot, and within 17 mV at code 0 at ss_cold, with Q lagging I by 90.0 to 90.1 degrees. The tail
   node sits at 0.24 to 0.26 V and the cross-pair tail at 0.38 to 0.42 V at ss_hot, and at 0.19 to 0.21 V and
   0.31 to 0.33 V at ss_cold (scratch copy of the core bench). With the capacitors the core bench holds the
-  ring mode at all four corners, span 45.9% (ff_cold) to 52.0% (``signoff run signoff/vco_core.toml`` in the
-  work tree), and the analog top meets every row that has a bench at every corner (the work-tree run below).
-  The capacitor also raised the swing at the mixer gates, to 978 mVpp at ff_cold from 820.
+  ring mode at all four corners, span 45.9% (ff_cold) to 52.0%, and the analog top meets every row that has a
+  bench at every corner (``.ci/run`` in a fresh clone). The capacitor also raised the swing at the mixer
+  gates, to 977 mVpp at ff_cold from 820.
 - **Coverage on the extracted core.** With 3.0 mA tails and the damping capacitors the band bench gives f(0)
-  of 2.569 GHz at ss_hot and f(15) of 2.312 GHz at ff_cold, against 2.50 and 2.38 GHz, and a largest step
-  (code 0 to 1) of 3.55% at tt (``signoff run signoff/jerboa_iq.toml -j 5`` in the work tree, called the
-  work-tree run below). Before the capacitors the same bench gave 2.608 and 2.315 GHz.
+  of 2.570 GHz at ss_hot and f(15) of 2.313 GHz at ff_cold, against 2.50 and 2.38 GHz, and a largest step
+  (code 0 to 1) of 3.55% at tt (``.ci/run`` in a fresh clone). Before the capacitors the same bench gave
+  2.608 and 2.315 GHz.
 - **Off bank drains floated.** An off switch's drain had no DC path, so code 0 depended on the drains' history.
   Each bit's drain now has a res_high_po to the inverted bit, 80 kOhm for bit 0 and halved for each bit, so
   every drain settles in about 3.3 ns and carries no current while its switch is on. A uniform 20 kOhm left
@@ -206,12 +206,13 @@ stage i mirrored, and the ring links cross in the gap between the stages.
 Open design targets
 -------------------
 
-These are design targets of the plan, not rows of the specification. Figures come from the work-tree run
-(extracted core) unless another run is named.
+These are design targets of the plan, not rows of the specification. Figures come from the last ``.ci/run`` in
+a fresh clone (extracted core) unless another run is named.
 
-- Swing of 900 mVpp at every corner: met, 978.4 mVpp at ff_cold (landing code 13, 2.425 GHz) and 1110.5 at tt.
-- Tuning of 6% each way: tune_up is 6.36% at tt and above elsewhere, met; tune_down is 5.88% at ff_cold and
-  6.59% or more at the other corners, so the target is missed at ff_cold. Both rows hold their 5% limit.
+- Swing of 900 mVpp at every corner: met, 977.2 mVpp at ff_cold (landing code 13) and 1109.6 at tt; missed at
+  one crossing (843 mVpp, below).
+- Tuning of 6% each way: met at every corner, tune_up 7.04% at tt and tune_down 6.53% at ff_cold; tune_down is
+  5.04% at ff, 3.6 V, -40 C, high passives (below). Both rows hold their 5% limit everywhere.
 - Regulator rejection of -36 dB at every corner: -35.4 dB at ss_hot (-38.7 at tt, -42.4 at ff_cold), missed.
   The gain margin is 21.3 dB or more. The pushing of the drawn core is not measured yet, so the spur estimate
   waits for the spur bench.
@@ -223,9 +224,9 @@ These are design targets of the plan, not rows of the specification. Figures com
   from the operating point (tt). The drains settle in 3.3 ns by design, so the difference measured from 16 ns
   is mostly the ring's own settling from two different starts; a longer run would separate the two, and was
   not made.
-- Tune common mode within 0.1 of the differential: 0.042 at tt, met. The band bench prints it and the drain
+- Tune common mode within 0.1 of the differential: 0.044 at tt, met. The band bench prints it and the drain
   start at tt only, to keep CI time; the tune converter's own runs gave 0.025 to 0.045 at the four corners
-  (schematic).
+  (schematic, before the degeneration change).
 
 Crossings and mismatch
 ----------------------
@@ -340,11 +341,9 @@ Benches
 Bench run times
 ---------------
 
-With the core extracted, under the full load of ``.ci/run`` on this machine's 8 cores (one thread a run): the
-band bench took about 2.5 to 3.5 minutes a 25 ns transient (7 at ss_hot, ss_cold and ff_cold, 11 at tt), the
-function bench about the same a run (three runs), and the start-up bench did not finish its 368 ns within
-30 minutes at any corner. The core bench took about 5 minutes a corner (two runs) in ``signoff run
-signoff/vco_core.toml``. With the 12.5 um tail fingers it took 178 s at ss_hot and 188 s at ss_cold
-(``signoff sim``, the two corners in parallel beside one other ngspice run on the machine), and a single 30 ns
-run about 2 minutes. ldo_loop and ldo_startup take seconds, since they hold no drawn cell. The first cut's
-schematic figures were 18 s a 40 ns band run and 440 s for the start-up bench at tt.
+The last ``.ci/run`` in a fresh clone took 16 minutes on this machine's 8 cores, with both configurations
+running side by side (one thread a run, extracted core). A corner took about 15 minutes of start-up bench
+(368 ns of the whole IP with the logic), 5 to 8 minutes of band (7 runs of 25 ns, 11 at tt), 2.5 minutes of
+function (3 runs), 47 to 61 s a quadrature sample (16 at tt), 25 s of ldo_loop and 1 minute of ldo_startup; the core bench
+took 2 minutes a corner. The first cut's schematic figures were 18 s a 40 ns band run and 440 s for the
+start-up bench at tt.

@@ -49,33 +49,34 @@ capacitance that Magic's extraction does not hold, which the analog top places b
 
 ## Results
 
-From `signoff run signoff/jerboa_iq.toml` and `signoff run signoff/vco_core.toml` on this work, with
-`vco_core` extracted from its layout and every other block as its schematic. The worst corner of tt, ss_hot,
-ss_cold and ff_cold is given, except where a row holds at tt alone.
+From `.ci/run` in a fresh clone of this work on this machine (the `signoff run` of `signoff/jerboa_iq.toml`
+and of `signoff/vco_core.toml`), with `vco_core` extracted from its layout and every other block as its
+schematic. The worst corner of tt, ss_hot, ss_cold and ff_cold is given, except where a row holds at tt alone.
 
 | Row | Limit | Result | Corner | From | Run |
 |---|---|---|---|---|---|
 | function_typical: I/Q swing at the mixer gates | ≥ 800 mVpp | 1110 mVpp | tt | extracted core | function |
-| function: the same at every corner, code 8 and landing code | ≥ 800 mVpp | 978 mVpp | ff_cold, code 13 | extracted core | function |
+| function: the same at every corner, code 8 and landing code | ≥ 800 mVpp | 977 mVpp | ff_cold, code 13 | extracted core | function |
 | supply_current | ≤ 16 mA | 14.5 mA | tt | extracted core | function |
 | startup_time: full swing after enable | ≤ 20 ns | 5.6 ns | ss_hot | extracted core | startup |
-| startup_count: first count against the simulated frequency | ≤ 1 | 0.69 | ss_cold | extracted core | startup |
+| startup_count: first count against the simulated frequency | ≤ 1 | 0.68 | ss_cold | extracted core | startup |
 | startup_direction: first step toward 2.44 GHz | 1 | 1 | every corner | extracted core | startup |
-| tune_up at codes 0 and 15, +0.4 V | ≥ 5% | 6.36% | tt | extracted core | band |
-| tune_down at codes 0 and 15, -0.4 V | ≥ 5% | 5.88% | ff_cold | extracted core | band |
+| tune_up at codes 0 and 15, +0.4 V | ≥ 5% | 7.04% | tt | extracted core | band |
+| tune_down at codes 0 and 15, -0.4 V | ≥ 5% | 6.53% | ff_cold | extracted core | band |
 | bank_span, code 0 to 15 | ≥ 40% | 45.9% | ff_cold | extracted core | band |
 | headroom: least Vds - Vdsat of pair, followers and tail | ≥ 0 mV | 46 mV | ss_hot | extracted core | band |
 | quadrature_error, 16 mismatch samples | ≤ 3° | 0.51° | tt | extracted core | quadrature |
 | ldo_stability, ring running and stopped | ≥ 45° | 93.5° | ff_cold | extracted core | ldo_loop |
-| ldo_startup: settling after a 1 us and a 10 ms ramp | ≤ 10 us | 0.91 us | ss_cold | schematic | ldo_startup |
-| ldo_overshoot | ≤ 1.98 V | 1.938 V | ff_cold | schematic | ldo_startup |
+| ldo_startup: settling after a 1 us and a 10 ms ramp | ≤ 10 us | 0.90 us | ss_cold | schematic | ldo_startup |
+| ldo_overshoot | ≤ 1.98 V | 1.941 V | ff_cold | schematic | ldo_startup |
 | bank_span of the drawn core alone (`signoff/vco_core.toml`) | ≥ 40% | 45.9% | ff_cold | extracted core | core |
 
-Other figures of the same runs: f(0) is 2.57 GHz at ss_hot and f(15) 2.31 GHz at ff_cold, so every corner
-reaches 2.44 GHz with the 2% margins of the frequency plan. The largest bank step (code 0 to 1) is 3.5% at tt.
-Regulator rejection at 1 MHz is -35.4 dB at ss_hot and -38.7 dB at tt, and the gain margin at least 21.3 dB.
-The tune common mode moves the ring by 0.042 of the differential step at tt. div_clk makes no edge while the
-ring is stopped, at any corner.
+Other figures of the same run: f(0) is 2.57 GHz at ss_hot and f(15) 2.31 GHz at ff_cold, so every corner
+reaches 2.44 GHz with the 2% margins of the frequency plan. The divider divides by exactly 16 at codes 0, 8 and
+15, and div_clk makes no edge while the ring is stopped, at every corner. The largest bank step (code 0 to 1) is
+3.5% at tt. Regulator rejection at 1 MHz is -35.4 dB at ss_hot and -38.7 dB at tt, and the gain margin at
+least 21.3 dB. The tune common mode moves the ring by 0.044 of the differential step at tt. The crossings of
+supply, temperature and passives and a 100-sample mismatch run are recorded in the design notes, section Crossings and mismatch.
 
 The drawn core passes KLayout and Magic DRC, LVS and extraction. Its area is 27,518 um² with 2,574 fF of
 wiring capacitance and 478 MOS devices once extracted, and an earlier extraction of the same floorplan put
@@ -137,6 +138,5 @@ make layout   # draw vco_core into build/layout/vco_core.gds and rewrite layout/
 
 Both commands make a virtual environment in `build/venv` with the packages of `requirements.txt`, and
 `make test` draws the core first; `.ci/run` installs make, patch and python3-venv where they are missing and runs
-`make test`. With the core extracted, the band bench took about 3 minutes a 25 ns run under full load and the
-start-up bench over 30 minutes a corner, so a whole `signoff run` of the models configuration now takes over an
-hour on this machine's 8 cores.
+`make test`. The two configurations run side by side, and `.ci/run` took 16 minutes in a fresh clone on this
+machine's 8 cores, most of it the start-up bench (15 minutes a corner with the core extracted).
