@@ -341,7 +341,7 @@ Benches
 Bench run times
 ---------------
 
-The last ``.ci/run`` in a fresh clone took 16 minutes on this machine's 8 cores, with both configurations
+Two ``.ci/run`` in fresh clones took 16 and 24 minutes on this machine's 8 cores, with the same figures, with both configurations
 running side by side (one thread a run, extracted core). A corner took about 15 minutes of start-up bench
 (368 ns of the whole IP with the logic), 5 to 8 minutes of band (7 runs of 25 ns, 11 at tt), 2.5 minutes of
 function (3 runs), 47 to 61 s a quadrature sample (16 at tt), 25 s of ldo_loop and 1 minute of ldo_startup; the core bench

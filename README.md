@@ -138,5 +138,5 @@ make layout   # draw vco_core into build/layout/vco_core.gds and rewrite layout/
 
 Both commands make a virtual environment in `build/venv` with the packages of `requirements.txt`, and
 `make test` draws the core first; `.ci/run` installs make, patch and python3-venv where they are missing and runs
-`make test`. The two configurations run side by side, and `.ci/run` took 16 minutes in a fresh clone on this
-machine's 8 cores, most of it the start-up bench (15 minutes a corner with the core extracted).
+`make test`. The two configurations run side by side, and `.ci/run` took 16 and 24 minutes in two fresh clones on
+this machine's 8 cores, most of it the start-up bench (15 minutes a corner with the core extracted).
