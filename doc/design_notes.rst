@@ -341,9 +341,9 @@ Benches
 Bench run times
 ---------------
 
-Two ``.ci/run`` in fresh clones took 16 and 24 minutes on this machine's 8 cores, with the same figures, with both configurations
-running side by side (one thread a run, extracted core). A corner took about 15 minutes of start-up bench
-(368 ns of the whole IP with the logic), 5 to 8 minutes of band (7 runs of 25 ns, 11 at tt), 2.5 minutes of
-function (3 runs), 47 to 61 s a quadrature sample (16 at tt), 25 s of ldo_loop and 1 minute of ldo_startup; the core bench
-took 2 minutes a corner. The first cut's schematic figures were 18 s a 40 ns band run and 440 s for the
-start-up bench at tt.
+Two ``.ci/run`` in fresh clones took 16 and 24 minutes on this machine's 8 cores and printed the same
+figures. Both configurations run side by side, one thread a run, with the core extracted. A corner took about
+15 minutes of start-up bench (368 ns of the whole IP with the logic), 5 to 8 minutes of band (7 runs of 25 ns,
+11 at tt), 2.5 minutes of function (3 runs), 25 s of ldo_loop and 1 minute of ldo_startup, and a quadrature
+sample 47 to 61 s (16 at tt). The core bench took 2 minutes a corner. The first cut's schematic figures were
+18 s a 40 ns band run and 440 s for the start-up bench at tt.
