@@ -262,6 +262,15 @@ def resistor(d, x, y, w, l):
     return heads
 
 
+def mim_plates(d, x1, y1, x2, y2):
+    """capm with its via3 array and the met4 top plate; the caller draws the met3 bottom plate."""
+    d.rect("capm", x1, y1, x2, y2)
+    cuts(d, "via3", x1, y1, x2, y2, 0.2, 0.2, 0.35)
+    top = (x1 + 0.195, y1 + 0.195, x2 - 0.195, y2 - 0.195)
+    d.rect("met4", *top)
+    return top
+
+
 def mim(d, cx, cy, contact, dummy=False, riser=False):
     """A MIM unit centred at (cx, cy): capm over met3, top plate met4 over via3.
 
@@ -271,7 +280,7 @@ def mim(d, cx, cy, contact, dummy=False, riser=False):
     Returns the ledge box and the met4 top plate box.
     """
     half = SIZES["unit"]["w"] / 2
-    d.rect("capm", cx - half, cy - half, cx + half, cy + half)
+    top = mim_plates(d, cx - half, cy - half, cx + half, cy + half)
     ledge = 0.5
     sign = 1 if contact == "top" else -1
     if contact == "top":
@@ -280,9 +289,6 @@ def mim(d, cx, cy, contact, dummy=False, riser=False):
     else:
         d.rect("met3", cx - half - 0.14, cy - half - 0.14 - ledge, cx + half + 0.14, cy + half + 0.14)
         lx1, ly1, lx2, ly2 = cx - half - 0.14, cy - half - 0.14 - ledge, cx + half + 0.14, cy - half - 0.14
-    cuts(d, "via3", cx - half, cy - half, cx + half, cy + half, 0.2, 0.2, 0.35)
-    top = (cx - half + 0.195, cy - half + 0.195, cx + half - 0.195, cy + half - 0.195)
-    d.rect("met4", *top)
     # cuts on the ledge, clear of the capm edge
     edge = cy + sign * half
     cy1, cy2 = sorted((edge + sign * 0.25, edge + sign * 0.45))
@@ -705,10 +711,8 @@ def draw_damping_cap(d, st, ctail, vss):
     # an origin on a 0.01 um grid keeps every cut row evenly spaced after snapping
     x1, y1 = round(left + room, 2), round(vss[1] + 1.0, 2)
     x2, y2 = x1 + side, y1 + side
-    d.rect("capm", x1, y1, x2, y2)
+    mim_plates(d, x1, y1, x2, y2)
     d.rect("met3", x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
-    cuts(d, "via3", x1, y1, x2, y2, 0.2, 0.2, 0.35)
-    d.rect("met4", x1 + 0.195, y1 + 0.195, x2 - 0.195, y2 - 0.195)
     d.rect("met3", vss[0], vss[1] - 0.1, vss[2], y1)
 
     # ctail strap out to a riser under the plate's left edge
