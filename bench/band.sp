@@ -14,65 +14,61 @@ set margin_list = ( )
 * Order of freq_list: code 0 at tune 0, +0.4, -0.4, then code 15 likewise, then code 8 at zero tune, then the
 * typical corner's code 1, code 0 from drains at 0 V, and the common-mode and differential steps.
 foreach code_value 0 15 8
-  foreach tune_value 0 0.4 -0.4
-    set skip = 0
-    if $code_value eq 8
-      if abs($tune_value) gt 0.01
-        set skip = 1
-      end
-    end
-    if $skip eq 0
-      alterparam code = $code_value
-      alterparam tune = $tune_value
-      reset
-      save v(outi_p) v(outi_n) v(div_clk) v(vdd3v3)
-      save @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      save @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      save @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      save @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      save @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
-      tran 2p 25n 0 10p
-      let outi = v(outi_p) - v(outi_n)
-      meas tran rise_a when outi=0 td=16n rise=1
-      meas tran rise_b when outi=0 td=16n rise=11
-      let freq = 10 / (rise_b - rise_a)
-      set freq_list = ( $freq_list $&freq )
+  set tunes = ( 0 0.4 -0.4 )
+  if $code_value eq 8
+    set tunes = ( 0 )
+  end
+  foreach tune_value $tunes
+    alterparam code = $code_value
+    alterparam tune = $tune_value
+    reset
+    save v(outi_p) v(outi_n) v(div_clk) v(vdd3v3)
+    save @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    save @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
+    tran 2p 25n 0 10p
+    let outi = v(outi_p) - v(outi_n)
+    meas tran rise_a when outi=0 td=16n rise=1
+    meas tran rise_b when outi=0 td=16n rise=11
+    let freq = 10 / (rise_b - rise_a)
+    set freq_list = ( $freq_list $&freq )
 
-      * Divide ratio at zero tune: rising zero crossings of the ring within the last whole period of div_clk.
-      * The first periods after the operating point can be irregular while the divider's latches leave their
-      * balanced state.
-      if abs($tune_value) lt 0.01
-        let divider = v(div_clk)
-        let last = length(outi) - 1
-        let div_before = divider[0,last-1] - 0.9
-        let div_after = divider[1,last] - 0.9
-        let div_rises = (div_before lt 0) * (div_after ge 0) * (time[1,last] gt 1e-9)
-        let div_times = div_rises * (time[0,last-1] - div_before * (time[1,last] - time[0,last-1]) / (div_after - div_before + 1e-12))
-        let div_b = vecmax(div_times)
-        let div_a = vecmax(div_times * (div_times lt div_b - 1e-12))
-        let before = outi[0,last-1]
-        let after = outi[1,last]
-        let crossing = time[0,last-1] - before * (time[1,last] - time[0,last-1]) / (after - before + 1e-12)
-        let ring_rises = (before lt 0) * (after ge 0) * (crossing ge div_a) * (crossing lt div_b)
-        let ratio = mean(ring_rises) * length(ring_rises)
-        set ratio_list = ( $ratio_list $&ratio )
-      end
-
-      * Least Vds - Vdsat over the last 9 ns of the pair, followers and tail of stage i
-      let excess_pair_p = @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let excess_pair_n = @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let excess_follow_p = @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let excess_follow_n = @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let excess_tail = @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
-      meas tran least_pair_p min excess_pair_p from=16n to=25n
-      meas tran least_pair_n min excess_pair_n from=16n to=25n
-      meas tran least_follow_p min excess_follow_p from=16n to=25n
-      meas tran least_follow_n min excess_follow_n from=16n to=25n
-      meas tran least_tail min excess_tail from=16n to=25n
-      let margin = min(min(min(least_pair_p, least_pair_n), min(least_follow_p, least_follow_n)), least_tail)
-      set margin_list = ( $margin_list $&margin )
-      meas tran supply find v(vdd3v3) at=1n
+    * Divide ratio at zero tune: rising zero crossings of the ring within the last whole period of div_clk.
+    * The first periods after the operating point can be irregular while the divider's latches leave their
+    * balanced state.
+    if abs($tune_value) lt 0.01
+      let divider = v(div_clk)
+      let last = length(outi) - 1
+      let div_before = divider[0,last-1] - 0.9
+      let div_after = divider[1,last] - 0.9
+      let div_rises = (div_before lt 0) * (div_after ge 0) * (time[1,last] gt 1e-9)
+      let div_times = div_rises * (time[0,last-1] - div_before * (time[1,last] - time[0,last-1]) / (div_after - div_before + 1e-12))
+      let div_b = vecmax(div_times)
+      let div_a = vecmax(div_times * (div_times lt div_b - 1e-12))
+      let before = outi[0,last-1]
+      let after = outi[1,last]
+      let crossing = time[0,last-1] - before * (time[1,last] - time[0,last-1]) / (after - before + 1e-12)
+      let ring_rises = (before lt 0) * (after ge 0) * (crossing ge div_a) * (crossing lt div_b)
+      let ratio = mean(ring_rises) * length(ring_rises)
+      set ratio_list = ( $ratio_list $&ratio )
     end
+
+    * Least Vds - Vdsat over the last 9 ns of the pair, followers and tail of stage i
+    let excess_pair_p = @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let excess_pair_n = @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let excess_follow_p = @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let excess_follow_n = @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let excess_tail = @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
+    meas tran least_pair_p min excess_pair_p from=16n to=25n
+    meas tran least_pair_n min excess_pair_n from=16n to=25n
+    meas tran least_follow_p min excess_follow_p from=16n to=25n
+    meas tran least_follow_n min excess_follow_n from=16n to=25n
+    meas tran least_tail min excess_tail from=16n to=25n
+    let margin = min(min(min(least_pair_p, least_pair_n), min(least_follow_p, least_follow_n)), least_tail)
+    set margin_list = ( $margin_list $&margin )
+    meas tran supply find v(vdd3v3) at=1n
   end
 end
 set typical = 0
