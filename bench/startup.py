@@ -93,10 +93,16 @@ def main():
         print(f"startup: {error}", file=sys.stderr)
         return 1
 
-    for name in ("swing_ns", "count_error", "first_step_right"):
+    for name in ("enable_ns", "swing_ns", "count_error", "first_step_right"):
         if name not in figures:
             print(f"startup: startup.sp printed no {name}", file=sys.stderr)
             return 1
+
+    # The noise must cover enable and the 20 ns that the ring is given to start.
+    enable_s = figures["enable_ns"] * 1e-9
+    if not NOISE_FROM_S + 5e-9 <= enable_s <= NOISE_TO_S - 25e-9:
+        print(f"startup: enable at {figures['enable_ns']:g} ns is outside the noise span", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:g}")
     return 0

@@ -56,6 +56,8 @@ meas tran code8_threshold find v(threshold) at=1n
 let half_logic = logic_rail / 2
 meas tran t_enable when v(xdut.osc_en)=$&half_logic rise=1
 meas tran t_decision when v(xdut.code2)=$&half_logic rise=1
+let enable_ns = 1e9 * t_enable
+echo enable_ns = $&enable_ns
 
 * STEADY SWING BEFORE THE DECISION
 let steady_from = t_decision - 60n
