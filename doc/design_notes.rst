@@ -318,10 +318,16 @@ Benches
   (scratch copy of the band bench's code-8 run) the ring ran at 2.2519 GHz with 2 ps steps, 2.2515 with 4 ps,
   2.2507 with 6 ps, 2.2492 with 10 ps and 2.2373 with 20 ps, and the run took 114 s at 4 ps against 52 s at
   10 ps. The 10 ps figures are 0.12% low, which is small beside every margin of the band.
+- **Divide ratio read as a time ratio.** The band bench divided one early div_clk period by the ring period
+  measured from 16 ns, and read 15.7 to 15.97 while the ring was still settling. Counting the ring's rising
+  crossings within the first div_clk period then read 17 once (code 8, ff, 3.6 V, -40 C, high passives),
+  because the divider's first periods after the operating point are irregular while its latches leave their
+  balanced state. The bench now counts the interpolated crossings within the last whole div_clk period of
+  the run, which reads 16 at every corner and crossing.
 - **Start-up noise only around enable.** The start-up bench's seeded noise sources made a breakpoint every
   10 ps for all 368 ns, although the ring is stopped before enable and at full swing soon after it.
   bench/startup.py now writes the samples (numpy, fixed seeds) as PWL sources from 95 to 140 ns, around enable
-  at 110 ns, with the same density as before. At tt on the extracted core the bench took 15.6 minutes with it
+  at 110 ns, with the same density as before, and fails if enable falls outside that span. At tt on the extracted core the bench took 15.6 minutes with it
   (``signoff sim``, before the tail fingers were widened), where the old bench had not finished in 24.
 - **Co-simulation in one analysis only.** Icarus behind d_cosim can run once in an ngspice process, so a
   .noise analysis before the transient leaves the logic dead ("This VVP simulation has already run").
