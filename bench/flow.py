@@ -7,7 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+for variable in ("FLOW_HOME", "PDK_ROOT"):
+    if not os.environ.get(variable):
+        sys.exit(f"flow: {variable} is not set")
+FLOW_HOME = Path(os.environ["FLOW_HOME"])
 LIB_DIR = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNER_LIBS = {
     "slow": LIB_DIR / "sky130_fd_sc_hd__ss_100C_1v60.lib",
