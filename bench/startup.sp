@@ -26,7 +26,7 @@ vwindow win_short 0 {vdig}
 vthreshold threshold 0 {short_threshold_8}
 
 xdut vdd3v3 vdig 0 vref ibias tune_p tune_n clk_ref rst_n win_short outi_p outi_n outq_p outq_n
-+ cal_done cal_fail count0 count1 count2 count3 count4 count5 count6 count7 jerboa_iq
++ cal_done cal_fail count0 count1 count2 count3 count4 count5 count6 count7 count8 jerboa_iq
 
 * MIXER SWITCH GATES
 .include $ROOT/bench/mixer_gates.spice
@@ -45,7 +45,7 @@ set num_threads=1
 
 * TRANSIENT
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) v(xdut.osc_en) v(xdut.code2) v(xdut.code3)
-+ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 + v(xdut.xanalog.vreg) v(xdut.xanalog.xrail.nbias) v(vdig) v(threshold) v(xdut.div_clk)
 tran 2p 368n 0 10p
 let outi = v(outi_p) - v(outi_n)
@@ -103,10 +103,11 @@ meas tran bit4 find v(count4) at=$&read_at
 meas tran bit5 find v(count5) at=$&read_at
 meas tran bit6 find v(count6) at=$&read_at
 meas tran bit7 find v(count7) at=$&read_at
+meas tran bit8 find v(count8) at=$&read_at
 meas tran kept_bit find v(xdut.code3) at=$&read_at
 let first_count = (bit0 gt half_logic) + 2 * (bit1 gt half_logic) + 4 * (bit2 gt half_logic)
 + + 8 * (bit3 gt half_logic) + 16 * (bit4 gt half_logic) + 32 * (bit5 gt half_logic)
-+ + 64 * (bit6 gt half_logic) + 128 * (bit7 gt half_logic)
++ + 64 * (bit6 gt half_logic) + 128 * (bit7 gt half_logic) + 256 * (bit8 gt half_logic)
 let count_err = abs(first_count - expected_count)
 let kept = kept_bit gt half_logic
 let should_keep = expected_count gt code8_threshold

@@ -3,7 +3,7 @@
 
 module jerboa_cal_cosim (
     input  logic [0:3]  inputs,     // clk_ref, rst_n, win_short, div_clk in the order d_cosim lists them
-    output logic [0:15] outputs     // osc_en, code[0:3], tune_hold, cal_done, cal_fail, count[0:7]
+    output logic [0:16] outputs     // osc_en, code[0:3], tune_hold, cal_done, cal_fail, count[0:8]
 );
 
   jerboa_cal calibration (
@@ -16,7 +16,7 @@ module jerboa_cal_cosim (
       .tune_hold(outputs[5]),
       .cal_done (outputs[6]),
       .cal_fail (outputs[7]),
-      .count    ({outputs[15], outputs[14], outputs[13], outputs[12],
+      .count    ({outputs[16], outputs[15], outputs[14], outputs[13], outputs[12],
                   outputs[11], outputs[10], outputs[9], outputs[8]})
   );
 
