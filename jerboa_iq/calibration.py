@@ -16,13 +16,13 @@ class CalibrationError(Exception):
     pass
 
 
-def build(workdir, toplevel="jerboa_cal", sources=("jerboa_cal.sv",)):
+def build(workdir, toplevel="jerboa_cal", sources=("jerboa_cal.sv",), rtl=RTL):
     """Compile the RTL into workdir/sim_build; a failed compile raises CalibrationError."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL / name for name in sources], includes=[RTL], hdl_toplevel=toplevel,
+        runner.build(sources=[Path(rtl) / name for name in sources], includes=[Path(rtl)], hdl_toplevel=toplevel,
                      build_args=["-g2012"], build_dir=workdir / "sim_build", always=True,
                      log_file=workdir / "build.log")
     except (RuntimeError, SystemExit) as error:

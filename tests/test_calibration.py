@@ -12,7 +12,7 @@ def bank(f0, unit_ratio=0.05, alpha=1.0):
 
 
 def long_count(hertz):
-    return hertz / 16 * 32 / REFERENCE_HZ
+    return 2 * hertz / 16 * 32 / REFERENCE_HZ
 
 
 def test_search_ends_on_nearest_code(tmp_path):
