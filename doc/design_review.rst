@@ -260,15 +260,15 @@ findings, in our words:
        trial there is code 1, whose count is always under the target.
      - cal_fail judges the frequency implied at the final code, with the code-1 count scaled by the step at
        code 0.
-     - Pending with the logic repairs and the logic bench.
+     - ``logic`` bench (``target_in_band`` above code 0 and between codes 0 and 1, ``band_cannot_reach``); see L1.
    * - V3
      - high
      - Half of a 4.6% step, one count of the single-edge 32-cycle window and the model's 1% add up to 4.1%,
        over the 4% limit.
      - Both div_clk edges are counted in the 32-cycle window (0.41% a count, 9-bit count); the model is
        designed for 0.5%.
-     - Pending with the logic repairs and the model bench. The largest step at the landing codes is printed by
-       ``band`` (``largest_step_pct``).
+     - ``logic`` bench (``nearest_code_within_one_count``); see L5. ``calibrated_centre`` is pending with the
+       model bench. The largest step at the landing codes is printed by ``band`` (``largest_step_pct``).
    * - V4
      - medium
      - A phase-noise bench with one run a phase at fine steps overruns the CI time.
@@ -281,3 +281,68 @@ findings, in our words:
        ss_hot, and the first count comes out short.
      - The two settle cycles stay.
      - ``startup`` at every corner (``count_error``).
+
+Review of the calibration logic
+-------------------------------
+
+The first-cut RTL was swept in cocotb against a behavioural ring on the bank law of its own table, with the
+expectations of that RTL (rising edges only, target 122 counts). Each failing case below is what the logic
+bench showed on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - high
+     - A band with f(0) 6% under 2.44 GHz ended on code 0 and one with f(15) 6% over it on code 15, both with
+       cal_fail low. So did a ring at 0.8 GHz at every code (count 40 at every step) and a search that took a
+       partial count of 37 after a stall.
+     - cal_fail for any count under half the target, and for a last count outside the bounds that carry it to
+       the final code within the 4% allowance (by the step ratio when the last trial bit was dropped, so a
+       right search ending on code 0 passes). The 4-cycle window's bounds are two counts wider. The bounds are
+       generated with the thresholds from the same bank law.
+     - ``logic`` bench: ``band_cannot_reach`` (too slow, too fast, an eighth of the target, twice the band,
+       div_clk at 50 and 300 MHz, both windows), and ``target_in_band`` with cal_fail low on every right result.
+   * - L2
+     - medium
+     - In the 4-cycle window the threshold of trial code 8 (14.975 counts) was stored as 15.0 in 1/16 and
+       compared strictly, so an exact count of 15 dropped the bit. At trial codes 8 to 10 the decision flipped
+       more than half a count above the threshold.
+     - The table holds the least count that keeps each trial bit, one above the whole part of the unrounded
+       threshold, and the compare is ``>=``. Each decision then flips at the half count nearest the threshold,
+       which is within half a count, the least that an integer count allows.
+     - ``decision_at_every_trial_code``: 16 decision paths a window with exact counts, so every trial code
+       sees its least keeping count and one less.
+   * - L3
+     - medium
+     - div_clk stopped 10 cycles into the first window and restarted in the second step's wait. The second
+       step then took the first window's partial count (38) although its own window held no edge. A stall
+       across the end of the second window and into the third gave the third step 183 counts for a window of
+       52 rising edges. cal_fail was set by the step that timed out, but the counts and decisions were wrong.
+     - The divider side records the step at each window opening, and the reference side takes a count only
+       when the recorded step is its own. The window synchronisers leave reset as if a window were open, so a
+       count starts only at an opening seen in the divider domain.
+     - ``div_clk_stall`` (late count, partial window, stall across two windows): every count is its own
+       window's edges within one, or 0, and cal_fail is set.
+   * - L4
+     - medium
+     - win_short toggling during a 32-cycle search: a window ran until the 6-bit cycle counter wrapped, gave 245
+       counts at code 8 judged against the short table, and the search ended on code 8 (6 or 7 was right) with
+       cal_fail set after 2.5 us.
+     - win_short is sampled into a flop in the first cycle after reset release and read only there.
+     - ``win_short_moves_during_search``, both windows.
+   * - L5
+     - high
+     - With rising edges only, a count of the 32-cycle window is 0.82%. A target 0.6% from the midpoint of
+       codes 0 and 1, on code 1's side, ended on code 0 in 2 of 12 seeded searches.
+     - Both div_clk edges are counted in the 32-cycle window, each edge through its own window synchroniser so
+       the two counts are offset by half a period (9-bit count, target 244.0, 0.41% a count). The 4-cycle
+       window counts rising edges (target 15.25).
+     - ``nearest_code_within_one_count``; counts within one of 2 f/16 x 800 ns at every step of
+       ``target_in_band`` and ``target_sweep``; planted fault ``logic_fall_chain_on_rising_edge``.
