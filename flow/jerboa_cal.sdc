@@ -29,6 +29,9 @@ set_output_delay -min 0.0 -clock clk_ref [all_outputs]
 # most one div_clk cycle.
 set_max_delay $div_period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks div_clk]
 set_max_delay $div_period -ignore_clock_latency -from [get_clocks div_clk] -to [get_clocks clk_ref]
+# The counts, full flags and step tag are held from before the toggle until two reference cycles after it
+# arrives, so one reference period bounds them.
+set_max_delay 25.0 -ignore_clock_latency -from [get_cells {count_rise* count_fall* full_rise* full_fall* count_step*}] -to [get_clocks clk_ref]
 # Hold has no meaning across unrelated clocks.
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks div_clk]
 set_false_path -hold -from [get_clocks div_clk] -to [get_clocks clk_ref]

@@ -48,51 +48,62 @@ module jerboa_cal (
 
   // WINDOW INTO THE DIVIDER DOMAIN
   // Each edge of div_clk synchronises the window on its own, so the two counts are offset by half a period
-  // and their sum resolves half a period. The chains leave reset as if a window were open, so a count
-  // starts only at an opening seen in this domain, never partway through a window.
+  // and their sum resolves half a period. The chains hold the closed state inverted, so that they reset to
+  // zero on fast reset flops, and they leave reset as if a window were open: a count starts only at an
+  // opening seen in this domain, never partway through a window.
   logic       window;               // reference domain
   logic [1:0] step;                 // reference domain; 0 decides bit 3, 3 decides bit 0
-  logic [2:0] window_rise;          // two synchroniser flops and an edge flop
-  logic [2:0] window_fall;
+  logic [2:0] closed_rise;          // two synchroniser flops and an edge flop
+  logic [2:0] closed_fall;
   logic       open_rise, open_fall;
   logic       opened_rise, opened_fall;
 
   always_ff @(posedge div_clk or negedge div_rst_n)
-    if (!div_rst_n) window_rise <= 3'b111;
-    else            window_rise <= {window_rise[1:0], window};
+    if (!div_rst_n) closed_rise <= 3'b000;
+    else            closed_rise <= {closed_rise[1:0], !window};
 
   always_ff @(negedge div_clk or negedge div_rst_n)
-    if (!div_rst_n) window_fall <= 3'b111;
-    else            window_fall <= {window_fall[1:0], window};
+    if (!div_rst_n) closed_fall <= 3'b000;
+    else            closed_fall <= {closed_fall[1:0], !window};
 
-  assign open_rise   = window_rise[1];
-  assign open_fall   = window_fall[1];
-  assign opened_rise = window_rise[1] && !window_rise[2];
-  assign opened_fall = window_fall[1] && !window_fall[2];
+  assign open_rise   = !closed_rise[1];
+  assign open_fall   = !closed_fall[1];
+  assign opened_rise = !closed_rise[1] && closed_rise[2];
+  assign opened_fall = !closed_fall[1] && closed_fall[2];
 
   // COUNTERS (DIVIDER DOMAIN)
+  // A count stops at 255 instead of wrapping. The full flags are set one edge ahead, so the compare stays
+  // off the counters' enable path.
   logic [7:0] count_rise, count_fall;
+  logic       full_rise, full_fall;
   logic       counting_rise, counting_fall;
+  logic       fall_closed_seen;     // falling-edge chain as seen on the rising edge
   logic [1:0] count_step;           // step whose window the counts belong to
   logic       done_toggle;
 
   always_ff @(posedge div_clk or negedge div_rst_n)
     if (!div_rst_n) begin
-      count_rise    <= 8'd0;
-      counting_rise <= 1'b0;
-      count_step    <= 2'd0;
-      done_toggle   <= 1'b0;
+      count_rise       <= 8'd0;
+      full_rise        <= 1'b0;
+      counting_rise    <= 1'b0;
+      fall_closed_seen <= 1'b0;
+      count_step       <= 2'd0;
+      done_toggle      <= 1'b0;
     end else begin
+      fall_closed_seen <= closed_fall[1];
+
       if (opened_rise) begin
         count_rise    <= 8'd1;
+        full_rise     <= 1'b0;
         counting_rise <= 1'b1;
         count_step    <= step;
-      end else if (counting_rise && open_rise && count_rise != 8'hff) begin
+      end else if (counting_rise && open_rise && !full_rise) begin
         count_rise <= count_rise + 8'd1;
+        full_rise  <= count_rise == 8'hfe;
       end
 
-      // Half-cycle path: open_fall settles on the falling edge before.
-      if (counting_rise && !open_rise && !open_fall) begin
+      // The falling-edge count is final once its chain has closed, one rising edge before fall_closed_seen.
+      if (counting_rise && !open_rise && fall_closed_seen) begin
         counting_rise <= 1'b0;
         done_toggle   <= ~done_toggle;
       end
@@ -101,15 +112,18 @@ module jerboa_cal (
   always_ff @(negedge div_clk or negedge div_rst_n)
     if (!div_rst_n) begin
       count_fall    <= 8'd0;
+      full_fall     <= 1'b0;
       counting_fall <= 1'b0;
     end else begin
       if (opened_fall) begin
         count_fall    <= 8'd1;
+        full_fall     <= 1'b0;
         counting_fall <= 1'b1;
-      end else if (counting_fall && open_fall && count_fall != 8'hff) begin
-        count_fall <= count_fall + 8'd1;
       end else if (!open_fall) begin
         counting_fall <= 1'b0;
+      end else if (counting_fall && !full_fall) begin
+        count_fall <= count_fall + 8'd1;
+        full_fall  <= count_fall == 8'hfe;
       end
     end
 
