@@ -24,7 +24,7 @@ differential tune input. The ring runs from a 1.8 V rail made by an on-chip LDO 
            outi_p/n          outq_p/n      CML ÷16 ──► CML-to-CMOS ──► div_clk
                                                                       │
  clk_ref, rst_n, win_short ──► jerboa_cal (SystemVerilog) ◄───────────┘
-               osc_en, code[3:0], tune_hold, cal_done, cal_fail, count[7:0]
+               osc_en, code[3:0], tune_hold, cal_done, cal_fail, count[8:0]
 ```
 
 Each stage is an lvt differential pair whose loads are lvt source followers with a res_high_po gate resistor.
@@ -94,8 +94,8 @@ about 164 fF on each ring node at tt.
 | outi_p, outi_n, outq_p, outq_n | output | CML from vreg | each loaded by two nfet_01v8 gates, W = 10 um, L = 0.15 um |
 | clk_ref | input | vdig CMOS | 40 MHz |
 | rst_n | input | vdig CMOS | must stay low until 10 us after vdd3v3, vref and ibias are valid |
-| win_short | input | vdig CMOS | static; 1 selects the 4-cycle window |
-| cal_done, cal_fail, count[7:0] | output | vdig CMOS | count is the last window's result |
+| win_short | input | vdig CMOS | sampled at reset release; 1 selects the 4-cycle window |
+| cal_done, cal_fail, count[8:0] | output | vdig CMOS | count is the last window's result; the 32-cycle window counts both div_clk edges |
 
 The reset rule exists because the regulator may take up to 10 us to settle, and a search run on a rail still
 at 1.5 V would land about 5% high without any sign of failure. The logic cannot wait on its own, since the
@@ -104,11 +104,14 @@ at 1.5 V would land about 5% high without any sign of failure. The logic cannot 
 ## Calibration
 
 After rst_n is released, jerboa_cal enables the ring, holds tune at zero, sets code 8 and waits two reference
-cycles. Each of four steps, MSB first, counts div_clk edges over 32 reference cycles (4 with win_short) and
-keeps the trial bit, which adds capacitance, while the count is above the trial code's threshold. The
-threshold of code t is the target count (122.0 or 15.25) over the square root of f(t-1)/f(t), so the search
-ends on the nearest code. `scripts/thresholds.py` writes the table from the bank law. A step whose count does not
-return within 8 reference cycles takes count 0, and a count of 0 or above the 4.5 GHz count sets cal_fail.
+cycles. Each of four steps, MSB first, counts div_clk over 32 reference cycles on both edges (target 244.0)
+or over 4 cycles on rising edges with win_short (target 15.25). The trial bit, which adds capacitance, is kept
+while the count reaches the least whole count above the trial code's threshold. That threshold is the target
+over the square root of f(t-1)/f(t), so the search ends on the nearest code. Each count is tied to its own
+window, and a step whose count does not return within 8 reference cycles takes count 0. cal_fail is set by a
+count of 0, above the 4.5 GHz count or under half the target, and by a final code whose frequency, carried
+from the last count by the bank step, is more than 4% off the target (two counts more with win_short).
+`scripts/thresholds.py` writes these tables from the bank law that the model fits over the four corners.
 
 ## Layout of the project
 
