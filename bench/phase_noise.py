@@ -27,22 +27,25 @@ OFFSET_HZ = 1e6
 WORKERS = 3
 
 # CHARGE PULSES
-# Fixed from a timed pilot at tt on the extracted core: the period settles within 5 ns, and a 4 ps step
-# costs about 3.8 CPU seconds a nanosecond, so 16 phases ten periods apart fit in two parallel runs.
+# Fixed from a timed pilot at tt on the extracted core. The period settles within 5 ns of the start, and a 4 ps
+# step costs about 4 CPU seconds a nanosecond, so 16 phases nine periods apart make two runs of 75 ns side by
+# side. A pulse of 0.25 fC moves the phase by 2 mrad at most, and twice the charge gave twice the ISF within
+# 0.1%.
 PHASES = 16
-SPACING_PERIODS = 10
+SPACING_PERIODS = 9
 SETTLE_S = 8e-9
 CHARGE_C = 0.25e-15
 EDGE_S = 2e-12
 FLAT_S = 4e-12
 MAX_STEP = "4p"
 BEFORE_PERIODS = (1, 4)
-AFTER_PERIODS = (4, 9)
+AFTER_PERIODS = (4, 8)
 
 # NOISE
-# The devices that carry noise current on ring node ip: the stage's pair and cross pair drains, the follower,
-# its gate resistor and tuning pfet, and the bank on that node. The other three ring nodes are its mirror
-# images, so the ring term counts four such nodes.
+# The devices that carry noise current on ring node ip are the pair and cross pair drains and the follower,
+# each read by a probe across its own branch, and the follower's gate resistor and tuning pfet, the bank and
+# the shunt, read through their transfer to ip. The other three ring nodes mirror ip, so the ring term counts
+# four such nodes.
 CORE = "xdut"
 RING_NETS = ("ip", "xi_gp", "xi_tail", "xi_ctail")
 RING_BRANCHES = {"pair": "xi_tail", "cross": "xi_ctail", "follower": "vreg"}
@@ -126,22 +129,16 @@ def main():
             # device's own current, and the follower gate, bank and shunt by their transfer to ip at the
             # oscillation frequency.
             frequency = 1 / period
-            densities, corners, contributions = [], [], {}
+            branches = {}
             for name, other in RING_BRANCHES.items():
                 chosen = [device for device, ends in devices.items() if set(ends) == {"ip", other}]
-                density, corner, white = probe_noise(read_raw(run_folder / raw[name]), CORE, chosen, frequency, LOW_HZ)
-                densities.append(density)
-                corners.append(corner)
-                contributions.update(white)
+                branches[name] = probe_noise(read_raw(run_folder / raw[name]), CORE, chosen, frequency, LOW_HZ)
             chosen = [device for device, ends in devices.items()
-                      if set(ends) & {"xi_gp"} or any(net.startswith(RING_BANK_PREFIX) for net in ends)
+                      if "xi_gp" in ends or any(net.startswith(RING_BANK_PREFIX) for net in ends)
                       or set(ends) == {"ip", "mid_i"}]
-            density, corner, white = probe_noise(read_raw(run_folder / raw["ring"]), CORE, chosen, frequency, LOW_HZ)
-            densities.append(density)
-            corners.append(corner)
-            contributions.update(white)
-            ring_density = sum(densities)
-            ring_noise_corner = sum(d * c for d, c in zip(densities, corners)) / ring_density
+            branches["gate"] = probe_noise(read_raw(run_folder / raw["ring"]), CORE, chosen, frequency, LOW_HZ)
+            ring_density = sum(density for density, _, _ in branches.values())
+            ring_noise_corner = sum(density * corner for density, corner, _ in branches.values()) / ring_density
 
             # Both stages' tails and cross-pair tails, as a voltage on the tail gates
             tail_current = 0.0
@@ -195,9 +192,11 @@ def main():
     print(f"tail_noise_nv_rthz = {math.sqrt(tail_voltage) * 1e9:.3f}")
     print(f"vctrl_noise_nv_rthz = {math.sqrt(noise['vctrl_density']) * 1e9:.3f}")
     print(f"freq_ghz = {frequency / 1e9:.4f}")
-    for name, white in sorted(contributions.items(), key=lambda item: -item[1])[:6]:
-        print(f"phase_noise: {name} on {'/'.join(devices[name])} carries {100 * white / ring_density:.1f}% "
-              "of the ring node's noise", file=sys.stderr)
+    for name, (density, _, white) in branches.items():
+        print(f"noise_{name}_pa_rthz = {math.sqrt(density) * 1e12:.3f}")
+        largest = max(white, key=white.get)
+        print(f"phase_noise: {name} branch, {len(white)} devices, {100 * density / ring_density:.1f}% of the ring "
+              f"node's noise, largest {largest} on {'/'.join(devices[largest])}", file=sys.stderr)
     return 0
 
 

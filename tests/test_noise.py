@@ -1,7 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
+
+from jerboa_iq.device_noise import probe_noise, probe_total
 
 from jerboa_iq.model import (
     ModelError,
@@ -20,7 +23,9 @@ from jerboa_iq.model import (
     with_flicker_dbc_hz,
 )
 from jerboa_iq.isf import MeasurementError, phase_lead, pulse_responses, rising_crossings
-from jerboa_iq.spice import BenchError, read_figures
+from jerboa_iq.spice import BenchError, device_nets, read_figures, read_raw
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def sideband_dbc(carrier_bins, offset_bins, deviation_bins, samples=8192):
@@ -236,3 +241,72 @@ def test_garbled_waveforms_fail():
     with pytest.raises(MeasurementError):
         pulse_responses(rising_crossings(time, reference), rising_crossings(time, injected),
                         pulses + 1e-6, (1, 4), (4, 9))
+
+
+# DEVICE NOISE FROM .NOISE
+
+CELL = """* a flat cell
+.subckt cell a b g vss
+x0 a vss vss sky130_fd_pr__res_high_po w=0.69 l=20
+x1 a b vss sky130_fd_pr__res_high_po w=0.69 l=20
+x2 b g vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+x3 a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends cell
+"""
+
+
+def test_resistor_across_the_probe_gives_4kt_over_r():
+    # The kit's res_high_po, w = 0.69 um and l = 20 um, is 9945 Ohm at tt and 27 C.
+    vectors = read_raw(CASES / "noise_probe.raw")
+    density, corner, white = probe_noise(vectors, "xcell", ["x0"], 1e8, 1e6)
+    assert density == pytest.approx(thermal_current_a2_hz(9945.2, 27.0), rel=0.01)
+    assert corner == pytest.approx(0.0, abs=1.0)
+    assert set(white) == {"x0"}
+
+
+def test_devices_add_and_the_fet_has_flicker():
+    vectors = read_raw(CASES / "noise_probe.raw")
+    alone, _, _ = probe_noise(vectors, "xcell", ["x0"], 1e8, 1e6)
+    both, _, white = probe_noise(vectors, "xcell", ["x0", "x1"], 1e8, 1e6)
+    assert both == pytest.approx(alone + white["x1"])
+    assert white["x1"] > 0
+    _, corner, _ = probe_noise(vectors, "xcell", ["x2"], 1e8, 1e6)
+    assert corner > 0
+    assert probe_total(vectors, "xcell", ["x0"], 1e6) == pytest.approx(alone, rel=0.01)
+
+
+def test_device_nets_of_a_flat_cell():
+    assert device_nets(CELL, "cell") == {"x0": ("a", "vss"), "x1": ("a", "b"), "x2": ("b", "vss")}
+
+
+@pytest.mark.parametrize("netlist", [
+    CELL.replace("cell a b g vss", "other a b g vss"),
+    CELL.replace("x2 b g vss vss sky130_fd_pr__nfet_01v8", "x2 b g vss vss stage"),
+    CELL.replace("x1 a b vss", "x1 a vss"),
+])
+def test_hierarchical_or_garbled_cells_fail(netlist):
+    with pytest.raises(BenchError):
+        device_nets(netlist, "cell")
+
+
+def test_missing_or_garbled_noise_files_fail(tmp_path):
+    with pytest.raises(BenchError):
+        read_raw(tmp_path / "absent.raw")
+    text = (CASES / "noise_probe.raw").read_text()
+    (tmp_path / "short.raw").write_text(text[: len(text) // 2])
+    with pytest.raises(BenchError):
+        read_raw(tmp_path / "short.raw")
+    lines = text.splitlines()
+    lines[lines.index("Values:") + 2] = "\tabc"
+    (tmp_path / "word.raw").write_text("\n".join(lines))
+    with pytest.raises(BenchError):
+        read_raw(tmp_path / "word.raw")
+    vectors = read_raw(CASES / "noise_probe.raw")
+    with pytest.raises(BenchError):
+        probe_noise(vectors, "xcell", ["x9"], 1e8, 1e6)
+    with pytest.raises(BenchError):
+        probe_noise(vectors, "xcell", ["x0"], 1e11, 1e6)
+    with pytest.raises(BenchError):
+        probe_noise({k: v for k, v in vectors.items() if k != "inoise_spectrum"}, "xcell", ["x0"], 1e8, 1e6)
+    with pytest.raises(BenchError):
+        probe_total(vectors, "xcell", ["x0"], 2e6)
