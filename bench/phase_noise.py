@@ -27,11 +27,11 @@ OFFSET_HZ = 1e6
 WORKERS = 3
 
 # CHARGE PULSES
-# Fixed from a timed pilot at tt on the extracted core. The period settles within 5 ns of the start, and a 4 ps
-# step costs about 4 CPU seconds a nanosecond, so 16 phases nine periods apart make two runs of 75 ns side by
-# side. A pulse of 0.25 fC moves the phase by 2 mrad at most, and twice the charge gave twice the ISF within
-# 0.1%.
-PHASES = 16
+# Fixed from timed runs at tt on the extracted core. The period settles within 5 ns of the start, and a 4 ps
+# step costs about 4.6 CPU seconds a nanosecond, so 12 phases nine periods apart make two runs of 56 ns side by
+# side. The ISF of 16 phases differed from that of every other one by 1.5% in rms. A pulse of 0.25 fC moves
+# the phase by 2 mrad at most, and twice the charge gave twice the ISF within 0.1%.
+PHASES = 12
 SPACING_PERIODS = 9
 SETTLE_S = 8e-9
 CHARGE_C = 0.25e-15
