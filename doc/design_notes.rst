@@ -214,8 +214,8 @@ a fresh clone (extracted core) unless another run is named.
 - Tuning of 6% each way: met at every corner, tune_up 7.04% at tt and tune_down 6.53% at ff_cold; tune_down is
   5.04% at ff, 3.6 V, -40 C, high passives (below). Both rows hold their 5% limit everywhere.
 - Regulator rejection of -36 dB at every corner: -35.4 dB at ss_hot (-38.7 at tt, -42.4 at ff_cold), missed.
-  The gain margin is 21.3 dB or more. The pushing of the drawn core is not measured yet, so the spur estimate
-  waits for the spur bench.
+  The gain margin is 21.3 dB or more. With the drawn core's pushing the spur is -26.8 dBc at worst (section
+  Supply spur and phase noise).
 - Rail movement at enable of 20 mV: 18.5 mV at ss_cold and 19.7 at ss_hot, but 22.2 mV at tt and 24.7 at
   ff_cold, missed. The rail's average moves by at most 0.14 mV and its steady ripple is 7.5 to 14.0 mVpp, so
   there is no lasting step; the excursion comes in the first nanoseconds while the ring's swing grows, and we
@@ -227,6 +227,117 @@ a fresh clone (extracted core) unless another run is named.
 - Tune common mode within 0.1 of the differential: 0.044 at tt, met. The band bench prints it and the drain
   start at tt only, to keep CI time; the tune converter's own runs gave 0.025 to 0.045 at the four corners
   (schematic, before the degeneration change).
+
+Calibration logic
+-----------------
+
+A sweep of the first-cut RTL against a behavioural ring found five faults, now rows L1 to L5 of the review
+table with the logic bench cases that show them. The repairs:
+
+- cal_fail is set by any count under half the target, and by a final code whose frequency, carried from the
+  last count by the bank step, is more than 4% off the target (two counts more with win_short). A search that
+  ends on code 0 last counted at code 1, so that count is carried down by f(0)/f(1) before it is judged.
+- The table holds the least count that keeps each trial bit, and the compare is ``>=``. One integer count
+  can never be judged closer than half a count to the threshold, so this removes only the extra bias of the
+  rounded 1/16 table (up to 0.53 of a count in the 4-cycle window at codes 8 to 10).
+- The divider side records the step at each window opening, and the reference side takes a count only when
+  that step matches its own. The window chains leave reset as if a window were open.
+- win_short is sampled once, in the cycle after reset release.
+- The 32-cycle window counts both div_clk edges, with a window synchroniser and an 8-bit counter on each
+  edge, summed to a 9-bit count (target 244.0). The 4-cycle window still counts rising edges.
+
+The logic bench (``bench/logic.py``) runs 52 cocotb checks in Icarus against a ring that follows the table's
+bank law, with a continuous divider phase and a seeded random start. It covers targets across the band in
+both windows, an exact-count decision at every trial code, bands that cannot reach the target, no div_clk,
+div_clk too slow, too fast and stalling, win_short toggling during a search, and reset in every state. The
+Icarus reset test (``bench/logic_reset_tb.sv``) counts X or Z on any output after the first reset, over
+seeded reset and win_short sequences with div_clk absent, running, stalling and free-running. It checks only
+the outputs: a mutation that left an internal step tag unreset gave no unknown output, since Icarus treats X
+in an ``if`` as false. Code final came 3.72 to 3.77 us after reset release with the 32-cycle window (bank law
+u = 0.05, alpha = 1, f(0) of 2.45 to 3.0 GHz, RTL only), and 0.90 us with the 4-cycle window.
+
+- **Fractional timer.** cocotb refused a 204.09 ns Timer at a 1 ps precision. Delays are rounded to whole
+  picoseconds.
+- **Write in ReadOnly.** Releasing rst_n right after a search returned in the ReadOnly phase raised an error. A
+  restart now waits 1 ns first.
+- **Partial first window.** The first ring model slept through the next reset in a long half-period timer and
+  kept the old code's rate for half a period. The ring is now a phase accumulator that wakes on code and
+  osc_en changes and on every clk_ref edge.
+- **Multiplier for the implied frequency.** Carrying the last count by the step with a multiplier took the
+  logic from 420 to 739 generic cells. Generated bound tables replaced it.
+
+Logic flow
+----------
+
+``bench/flow.py`` runs jerboa_cal through the kit's stock ORFS flow on sky130hd with ``flow/config.mk`` and
+``flow/jerboa_cal.sdc``. clk_ref is timed at 40 MHz and div_clk at 3.556 ns (4.5 GHz / 16, the count that
+sets cal_fail), asynchronous to each other, with 5% early and late derates. The flow repairs at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, and the bench then times each corner in
+its own OpenROAD session on the routed database with its SPEF. It counts the detailed router's violations,
+antenna violations and the markers of the flow's KLayout DRC of the final GDS.
+
+- Crossings keep a bound. The window, the count toggle and rst_n into the div_clk synchroniser are held to
+  one div_clk period with ``-ignore_clock_latency``. The counts, full flags and step tag are held to one
+  reference period, since they are stable from before the toggle until two reference cycles after it. Hold
+  is not timed across the clocks.
+- **Crossing bounds too tight.** A first bound of 1.2 ns failed the rst_n path by 0.55 ns and the count bus by
+  0.23 ns. The bounds above replaced it.
+- **Half-cycle paths in the both-edge counter.** The first both-edge RTL missed setup at the slow corner by
+  0.22 ns. The falling-edge window chain was made of set flops (1.14 ns clock to output) and fed the rising
+  edge's done logic in half a period, and the counters' saturation compare sat on their enable. The chains
+  now hold the closed state inverted on reset flops, the falling chain is seen through one rising-edge flop
+  (the toggle goes one div_clk cycle later), and each counter's full flag is set one edge ahead. Setup slack
+  is now +0.28 ns at the slow corner and hold slack +0.064 ns at the fast one (work tree run of the bench,
+  3.6 minutes, about 11 CPU-minutes with the flow's own threads).
+
+Supply spur and phase noise
+---------------------------
+
+The spur bench takes the regulator's rejection from ``.ac`` at 1 MHz on the LDO loaded by the 1.8 V domain
+with the ring running. The pushing comes from 20 ns transients of the domain on a bench rail stepped by
++-20 mV after the operating point, and from vdd3v3 stepped by 0.2 V with vreg held. The model adds the two
+paths as phasors and takes the spur as narrow-band FM. Stepping after the operating point matters, because
+slow nodes such as the tune converter's reference filter stay where they would be at 1 MHz: at tt a 30 mV
+shift of the operating point read 524 MHz/V against 375 MHz/V from a step. With vreg held, a 0.2 V step of
+vdd3v3 left the ring frequency unchanged to 11 digits at every corner, so the direct path prints 0.00 MHz/V.
+Runs of the bench alone (extracted core, code 8) gave:
+
+========  ========  =======  ==============
+Corner    Spur      PSR      Vreg pushing
+========  ========  =======  ==============
+tt        -32.6     -38.7    405 MHz/V
+ss_hot    -27.8     -35.4    481 MHz/V
+ss_cold   -26.8     -39.1    819 MHz/V
+ff_cold   -34.5     -42.4    495 MHz/V
+========  ========  =======  ==============
+
+The -30 dBc stretch is missed at ss_hot and ss_cold. The pushing at ss_cold, where the stacks have the least
+headroom, is the lever, or the -36 dB rejection target at ss_hot.
+
+The phase-noise bench puts twelve 0.25 fC pulses into one ring node, nine periods apart, in one injected run
+against one zero-charge reference run with the same breakpoints, at a 4 ps step, side by side. The ISF comes
+from the phase step each pulse leaves, fitted as a line before and after it. Each device's noise current comes
+from ``.noise`` probes across the pair, cross pair and follower branches, and the gate resistor, tuning pfet
+and bank are referred to the node through their transfer at the oscillation frequency. The FM terms of
+nbias, vctrl and the tails use gains from short transients. At tt it estimates -88.7 dBc/Hz at 1 MHz: the
+ring term -89.3, bias -99.4 and vctrl -102.1 dBc/Hz, with a 1/f^3 corner near 1 kHz. One res_high_po's noise
+reads exactly 4kT/R. The follower carries 49% of the ring node's noise and the pair 34%, so the -90 dBc/Hz
+stretch would need a larger swing charge or a quieter follower. The estimate leaves out the LDO's own output
+noise and the tails' noise near twice the oscillation frequency.
+
+- **Node noise near the oscillation frequency.** Read at the ring node, the noise of a device whose far end
+  is not ground rose from 7.4 pA/rtHz at 100 MHz to 189 at 1.78 GHz, because the linearised ring has its
+  poles there. A probe across each branch gives each device's own current, flat within 0.1% to 5 GHz.
+- **Six digits in echo.** ``echo`` printed 6 digits, a 10 kHz resolution of the ring. The decks set
+  ``numdgt=10`` and use ``print``.
+- **Runs outside signoff.** Without signoff's start-up file (``ngbehavior=hsa``), a scratch run started on
+  another waveform, about 2% off in frequency. Scratch reruns copy that file.
+- **Resistor noise one level down.** The kit's sized res_high_po wraps the generic resistor, so its noise
+  vectors sit one level deeper. A device is now the first name below the instance.
+- **ISF rms 1.3% low** with a linear interpolant of 16 points. It now integrates the squares by trapezoids.
+- **First fault candidate not caught.** The Miller network returned to vss instead of vreg left the rejection
+  at -35.7 dB at ss_hot, inside the row. The planted fault is a narrow amplifier tail (w = 16 for 160 um),
+  which gave -9.2 dBc at ss_hot.
 
 Crossings and mismatch
 ----------------------
@@ -353,3 +464,10 @@ figures. Both configurations run side by side, one thread a run, with the core e
 11 at tt), 2.5 minutes of function (3 runs), 25 s of ldo_loop and 1 minute of ldo_startup, and a quadrature
 sample 47 to 61 s (16 at tt). The core bench took 2 minutes a corner. The first cut's schematic figures were
 18 s a 40 ns band run and 440 s for the start-up bench at tt.
+
+The benches added for the model figures and the logic took, each run alone in a work tree: spur 93 to 103 s
+a corner (2 ngspice processes, about 2.5 CPU-minutes), phase_noise 4 minutes 40 s at tt (up to 3 processes,
+9.6 CPU-minutes), logic 41 to 52 s, and flow 3.6 minutes (about 11 CPU-minutes with the flow's own threads).
+The start-up bench at tt took 857 s after the 9-bit count. A scratch run of it with a 20 ps largest step and
+reset released at 16 ns took 736 s and read the ring 0.5% lower (2.239 against 2.250 GHz), with swing_ns 4.16
+and count_error 0.006. It was not adopted, since it saves only 14%.

@@ -119,8 +119,9 @@ from the last count by the bank step, is more than 4% off the target (two counts
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block, and the tops `jerboa_iq_rail`, `jerboa_iq_analog`, `jerboa_iq` |
 | `rtl/` | `jerboa_cal` and its d_cosim shell |
-| `bench/` | ngspice benches, the start-up command and the quadrature measurement's post script |
-| `jerboa_iq/` | Python: the I/Q phase measurement |
+| `flow/` | the ORFS configuration and constraints of `jerboa_cal` on sky130hd |
+| `bench/` | ngspice benches, the start-up, spur, phase-noise, logic and flow commands, and the quadrature measurement's post script |
+| `jerboa_iq/` | Python: the model's supply and phase-noise sections, the ISF and device-noise measurements, the I/Q phase measurement, and the cocotb run of jerboa_cal |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, run by `make crossings` outside CI |
 | `layout/` | the klayout.db script that draws `vco_core`, and the well junctions it generates |
@@ -131,7 +132,8 @@ from the last count by the bank step, is more than 4% off the target (two counts
 
 The sign-off command `signoff` is required and is not part of this project. It judges every row of the
 specification; only a run whose last line is SIGNOFF PASS is signed off. ngspice 45 with d_cosim, Icarus
-Verilog 13 and the SKY130 kit under `$PDK_ROOT` are required too.
+Verilog 13, the SKY130 kit under `$PDK_ROOT`, and OpenROAD, Yosys and KLayout with the ORFS flow under
+`$FLOW_HOME` are required too. The logic bench's cocotb comes from `requirements.txt`.
 
 ```
 make          # build the logic for co-simulation, then run function and startup at tt and print their figures
