@@ -1,4 +1,7 @@
 import math
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -255,17 +258,29 @@ x3 a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 """
 
 
-def test_resistor_across_the_probe_gives_4kt_over_r():
+@pytest.fixture(scope="module")
+def noise_probe_raw(tmp_path_factory):
+    """Raw output of noise_probe.sp, run at tt in a scratch folder."""
+    folder = tmp_path_factory.mktemp("noise_probe")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/sky130.lib.spice"
+    (folder / "header.spice").write_text(f".lib {library} tt\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    shutil.copy(CASES / "noise_probe.sp", folder)
+    subprocess.run(["ngspice", "-b", "noise_probe.sp"], cwd=folder, check=True, capture_output=True, timeout=300)
+    return folder / "noise_probe.raw"
+
+
+def test_resistor_across_the_probe_gives_4kt_over_r(noise_probe_raw):
     # The kit's res_high_po, w = 0.69 um and l = 20 um, is 9945 Ohm at tt and 27 C.
-    vectors = read_raw(CASES / "noise_probe.raw")
+    vectors = read_raw(noise_probe_raw)
     density, corner, white = probe_noise(vectors, "xcell", ["x0"], 1e8, 1e6)
     assert density == pytest.approx(thermal_current_a2_hz(9945.2, 27.0), rel=0.01)
     assert corner == pytest.approx(0.0, abs=1.0)
     assert set(white) == {"x0"}
 
 
-def test_devices_add_and_the_fet_has_flicker():
-    vectors = read_raw(CASES / "noise_probe.raw")
+def test_devices_add_and_the_fet_has_flicker(noise_probe_raw):
+    vectors = read_raw(noise_probe_raw)
     alone, _, _ = probe_noise(vectors, "xcell", ["x0"], 1e8, 1e6)
     both, _, white = probe_noise(vectors, "xcell", ["x0", "x1"], 1e8, 1e6)
     assert both == pytest.approx(alone + white["x1"])
@@ -289,10 +304,10 @@ def test_hierarchical_or_garbled_cells_fail(netlist):
         device_nets(netlist, "cell")
 
 
-def test_missing_or_garbled_noise_files_fail(tmp_path):
+def test_missing_or_garbled_noise_files_fail(tmp_path, noise_probe_raw):
     with pytest.raises(BenchError):
         read_raw(tmp_path / "absent.raw")
-    text = (CASES / "noise_probe.raw").read_text()
+    text = noise_probe_raw.read_text()
     (tmp_path / "short.raw").write_text(text[: len(text) // 2])
     with pytest.raises(BenchError):
         read_raw(tmp_path / "short.raw")
@@ -301,7 +316,7 @@ def test_missing_or_garbled_noise_files_fail(tmp_path):
     (tmp_path / "word.raw").write_text("\n".join(lines))
     with pytest.raises(BenchError):
         read_raw(tmp_path / "word.raw")
-    vectors = read_raw(CASES / "noise_probe.raw")
+    vectors = read_raw(noise_probe_raw)
     with pytest.raises(BenchError):
         probe_noise(vectors, "xcell", ["x9"], 1e8, 1e6)
     with pytest.raises(BenchError):

@@ -1,6 +1,6 @@
 jerboa-iq test case: per-device noise of a small cell seen by a probe across one resistor
-* Run from this folder with a kit header: ngspice -b noise_probe.sp after writing header.spice, which
-* signoff leaves in every run folder (tt). It writes noise_probe.raw for tests/test_noise.py.
+* tests/test_noise.py runs this deck in a scratch folder beside a header.spice of the kit at tt, and reads the
+* noise_probe.raw that it writes.
 .include header.spice
 
 .subckt cell a b g vss
