@@ -47,7 +47,7 @@ set num_threads=1
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) v(xdut.osc_en) v(xdut.code2) v(xdut.code3)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 + v(xdut.xanalog.vreg) v(xdut.xanalog.xrail.nbias) v(vdig) v(threshold) v(xdut.div_clk)
-tran 2p 368n 0 10p
+tran 2p 400n 0 10p
 let outi = v(outi_p) - v(outi_n)
 let outq = v(outq_p) - v(outq_n)
 
