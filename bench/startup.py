@@ -5,13 +5,15 @@ noise analysis and the transient are two ngspice runs.
 """
 import math
 import os
-import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
+
+sys.path.insert(0, str(Path.cwd()))
+
+from jerboa_iq.spice import BenchError, run_deck, write_deck  # noqa: E402
 
 ROOT = Path.cwd()
 LOGIC = ROOT / "build/rtl/jerboa_cal.vvp"
@@ -19,42 +21,7 @@ SAMPLE_S = 10e-12
 NOISE_FROM_S = 95e-9
 NOISE_TO_S = 140e-9
 NOISE_SEEDS = {"noise_i": 1, "noise_q": 2}
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-FAILURE = re.compile(r"^\s*(Error|ERROR)|aborted|can not be reused|mismatched", re.MULTILINE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def write_deck(run_folder, name, parameters):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    title, body = (ROOT / "bench" / name).read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".param {key} = {value}" for key, value in parameters.items()]
-    deck = run_folder / name
-    deck.write_text("\n".join(lines + [body]))
-    return deck
-
-
-def simulate(run_folder, name, parameters):
-    """Figures that the deck echoed; a failed run raises BenchError."""
-    deck = write_deck(run_folder, name, parameters)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(log)
-    failure = FAILURE.search(log)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
-        raise BenchError(f"{name}: {reason}; see {deck.with_suffix('.log')}")
-
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+FIGURES = ["enable_ns", "swing_ns", "count_error", "first_step_right"]
 
 
 def write_noise(run_folder, sigma):
@@ -79,7 +46,8 @@ def main():
             raise BenchError(f"{LOGIC} is missing; run make build")
         shutil.copy(LOGIC, run_folder / LOGIC.name)
 
-        density = simulate(run_folder, "startup_noise.sp", {})["ring_noise_density"]
+        noise_deck = write_deck(run_folder, "startup_noise.sp", "startup_noise")
+        density = run_deck(noise_deck, ["ring_noise_density"])["ring_noise_density"]
         if not (density > 0 and math.isfinite(density)):
             raise BenchError(f"startup_noise.sp: noise density {density}")
 
@@ -88,15 +56,10 @@ def main():
         print(f"noise_sigma_ua = {sigma * 1e6:.4f}")
 
         write_noise(run_folder, sigma)
-        figures = simulate(run_folder, "startup.sp", {})
-    except (BenchError, KeyError) as error:
+        figures = run_deck(write_deck(run_folder, "startup.sp", "startup"), FIGURES)
+    except BenchError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-
-    for name in ("enable_ns", "swing_ns", "count_error", "first_step_right"):
-        if name not in figures:
-            print(f"startup: startup.sp printed no {name}", file=sys.stderr)
-            return 1
 
     # The noise must cover enable and the 20 ns that the ring is given to start.
     enable_s = figures["enable_ns"] * 1e-9

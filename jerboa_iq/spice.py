@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-FAILURE = re.compile(r"^\s*(Error|ERROR)|aborted|timestep too small", re.MULTILINE)
+FAILURE = re.compile(r"^\s*(Error|ERROR)|aborted|timestep too small|can not be reused|mismatched", re.MULTILINE)
 
 
 class BenchError(Exception):
