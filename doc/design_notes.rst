@@ -290,6 +290,18 @@ antenna violations and the markers of the flow's KLayout DRC of the final GDS.
   is now +0.28 ns at the slow corner and hold slack +0.064 ns at the fast one (work tree run of the bench,
   3.6 minutes, about 11 CPU-minutes with the flow's own threads).
 
+- **First decision after the start-up run's end.** Seeing the falling chain through a rising flop sends the
+  count toggle one div_clk cycle later. At ss_hot (div_clk near 116 MHz) this moved the first decision past
+  a reference edge, to 385.6 ns, while the start-up bench stopped at 368 ns, so the fresh-clone CI's ss_hot
+  start-up run made no decision and printed no figures. A scratch Icarus testbench (not committed) with
+  div_clk at 116 MHz put the decision at 360 ns before the timing change and 385 ns after it. The bench now
+  runs to 400 ns, and its ss_hot run (work tree) gave swing 5.63 ns, count error 0.64 and the first step right.
+- **Late divider start.** The same scratch testbench showed that when div_clk starts 35 ns or more after
+  enable, the div_clk side has not seen the window closed before it opens, so the first window takes count 0
+  and sets cal_fail, while a start 25 ns or less after enable is counted correctly. The RTL before the timing
+  change behaves the same. The ss_hot start-up run counts its first window correctly, so the divider starts in
+  time there, but we have not measured by how much.
+
 Supply spur and phase noise
 ---------------------------
 
@@ -338,6 +350,31 @@ noise and the tails' noise near twice the oscillation frequency.
 - **First fault candidate not caught.** The Miller network returned to vss instead of vreg left the rejection
   at -35.7 dB at ss_hot, inside the row. The planted fault is a narrow amplifier tail (w = 16 for 160 um),
   which gave -9.2 dBc at ss_hot.
+
+Model bench
+-----------
+
+The model bench and the model's frequency law are built on their own branch and are not merged yet, so the
+three model rows stay pending. The law is f = f0 (1 + u (n - delta bits(n)))^-alpha (1 + k tune), five
+parameters a corner, fitted by least squares on relative error over the 16 zero-tune codes, with the tune gain
+fitted afterwards from tune points at code 8. Its runs on that branch (first-cut logic, extracted core) gave a
+worst model error of 0.41% (ss_cold), code final at 3.75 us at most and a calibrated centre within 2.17%, at
+7.5 CPU-minutes a corner. The failures met while building it:
+
+- **Plain bank law.** f0 (1 + n u)^-alpha missed the 0.5% design target (0.63% at tt). The period steps
+  show each bit weighs about 0.1 unit less than its binary weight, as a fixed capacitance on each bit's drain
+  node would. The delta term takes it to 0.24 to 0.41%. The tune term is then linear only, and about 1.7% off
+  at +-0.4 V, since the tune curve is asymmetric (+7.0% and -10.5% at code 8, tt).
+- **Settling from the fixture's .ic.** The initial condition pulls the ring's common mode down, lifts vreg to
+  2.07 V and leaves the ring settling for about 15 ns. The bench kicks stage i with a 50 fC differential pulse
+  instead and is settled within 6 to 10 periods.
+- **Ten-period frequency windows.** The divider repeats a +-1 ps pattern every 16 ring periods, so 10-period
+  windows scatter by 0.05 to 0.1%. Every window is 16 periods.
+- **Opening a bank switch.** The drain of an opened switch charges slowly against the ring's swing (bit 3
+  reached 1.43 V in 24 ns at tt). Codes therefore run in chains whose steps only close switches.
+- **One process a code.** Nineteen separate runs took 13 CPU-minutes at tt, mostly the 18 s netlist read of
+  each process. Chains grouped into four processes replaced them, and a segment that has not settled (met once,
+  at ss_cold) is run again with twice the settling periods.
 
 Crossings and mismatch
 ----------------------
@@ -468,6 +505,7 @@ sample 47 to 61 s (16 at tt). The core bench took 2 minutes a corner. The first 
 The benches added for the model figures and the logic took, each run alone in a work tree: spur 93 to 103 s
 a corner (2 ngspice processes, about 2.5 CPU-minutes), phase_noise 4 minutes 40 s at tt (up to 3 processes,
 9.6 CPU-minutes), logic 41 to 52 s, and flow 3.6 minutes (about 11 CPU-minutes with the flow's own threads).
-The start-up bench at tt took 857 s after the 9-bit count. A scratch run of it with a 20 ps largest step and
+The start-up bench at tt took 857 s after the 9-bit count, and 14.3 minutes at tt and 14.0 at ss_hot once it
+runs to 400 ns. A scratch run of it with a 20 ps largest step and
 reset released at 16 ns took 736 s and read the ring 0.5% lower (2.239 against 2.250 GHz), with swing_ns 4.16
 and count_error 0.006. It was not adopted, since it saves only 14%.
