@@ -69,7 +69,18 @@ schematic. The worst corner of tt, ss_hot, ss_cold and ff_cold is given, except 
 | ldo_stability, ring running and stopped | ≥ 45° | 93.5° | ff_cold | extracted core | ldo_loop |
 | ldo_startup: settling after a 1 us and a 10 ms ramp | ≤ 10 us | 0.90 us | ss_cold | schematic | ldo_startup |
 | ldo_overshoot | ≤ 1.98 V | 1.941 V | ff_cold | schematic | ldo_startup |
+| supply_spur: 10 mV at 1 MHz on vdd3v3 | ≤ -20 dBc | -26.8 dBc | ss_cold | model of extracted-core runs | spur |
+| phase_noise at 1 MHz offset | ≤ -84 dBc/Hz | -88.7 dBc/Hz | tt | model estimate from extracted-core runs | phase_noise |
+| logic_bench: failed cocotb checks | 0 | 0 of 52 | one run | RTL | logic |
+| logic_reset: unknown outputs after reset | 0 | 0 | one run | RTL | logic |
+| flow_violations: routing, antenna and DRC | 0 | 0 | one run | ORFS on sky130hd | flow |
+| flow_setup_slack, 5% derate | ≥ 0 ns | +0.280 ns | ss, 100 C, 1.60 V | ORFS on sky130hd | flow |
+| flow_hold_slack, 5% derate | ≥ 0 ns | +0.064 ns | ff, -40 C, 1.95 V | ORFS on sky130hd | flow |
 | bank_span of the drawn core alone (`signoff/vco_core.toml`) | ≥ 40% | 45.9% | ff_cold | extracted core | core |
+
+The model rows (calibration_time, calibrated_centre, model_agreement) have no bench in this tree yet and stand
+in `signoff/pending`. The stretch rows are missed: the spur is -27.8 dBc at ss_hot and -26.8 dBc at ss_cold
+against -30, and the phase noise -88.7 against -90 dBc/Hz.
 
 Other figures of the same run: f(0) is 2.57 GHz at ss_hot and f(15) 2.31 GHz at ff_cold, so every corner
 reaches 2.44 GHz with the 2% margins of the frequency plan. The divider divides by exactly 16 at codes 0, 8 and
@@ -143,5 +154,5 @@ make layout   # draw vco_core into build/layout/vco_core.gds and rewrite layout/
 
 Both commands make a virtual environment in `build/venv` with the packages of `requirements.txt`, and
 `make test` draws the core first; `.ci/run` installs make, patch and python3-venv where they are missing and runs
-`make test`. The two configurations run side by side, and `.ci/run` took 16 and 24 minutes in two fresh clones on
-this machine's 8 cores, most of it the start-up bench (15 minutes a corner with the core extracted).
+`make test`. The two configurations run side by side. The last `.ci/run` in a fresh clone took 36 minutes on this machine's
+8 cores, over its 30-minute aim, most of it the start-up bench (14 minutes a corner with the core extracted).
