@@ -1,0 +1,242 @@
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from jerboa_iq import model
+from jerboa_iq.calibration import CalibrationError, run_calibration
+from jerboa_iq.quadrature import MeasurementError
+from jerboa_iq.ring_frequency import WINDOW_PERIODS, read_ring, settled_frequency
+
+FIXTURE = ROOT / "bench/analog_fixture.spice"
+TARGET_HZ = 2.44e9
+TUNE_CODE = 8
+TUNES_V = (0.4, -0.4)
+JOBS = int(os.environ.get("MODEL_BENCH_JOBS", "4"))
+
+# PERIODS OF A SEGMENT
+KICK_SETTLE_PERIODS = 6
+SWITCH_SETTLE_PERIODS = 10
+LAG_PERIODS = 1
+SPARE_PERIODS = 1
+
+# Lower bounds that set each segment's length: a slower ring fails for want of periods, a faster one runs long.
+LOWEST_CODE0_HZ = 2.0e9
+LARGEST_UNIT_RATIO = 0.05
+LARGEST_TUNE_FALL = 0.15
+
+# Chains of codes in which every step only closes switches. A switch that opens leaves its drain to charge
+# through the drain resistor against the ring's coupled swing, which takes more than 25 ns at tt, where a
+# closing switch settles in 10 periods.
+CHAINS = [[1, 3, 7, 15], [2, 6, 14], [10], [4, 5, 13], [12], [8, 9, 11]]
+SEGMENTS = 5
+SWITCH_RAMP_S = 100e-12
+
+FAILURE = re.compile(r"^\s*(Error|ERROR)|aborted|doAnalyses|timestep too small", re.MULTILINE)
+
+TITLE = "jerboa-iq model: whole analog circuit through chains of codes, each run started by a differential kick"
+
+# A 50 fC pulse across stage i starts the ring near full swing at its own common mode. The fixture's .ic pulls
+# the common mode down instead, which lifts the rail by up to 0.27 V and leaves the ring settling for 15 ns.
+KICK = "ikick xdut.xrail.in xdut.xrail.ip pwl(0 0 10p 1m 50p 1m 60p 0)"
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    name: str
+    codes: list
+    tune_v: float
+    lengths_s: list
+
+    def switches_s(self):
+        return list(np.cumsum(self.lengths_s))
+
+    def parameters(self):
+        """Sequence parameters; unused segments repeat the last code after the end of the run."""
+        codes = self.codes + [self.codes[-1]] * (SEGMENTS - len(self.codes))
+        ends = self.switches_s()
+        times = ends[:-1] + [ends[-1] + k * 1e-9 for k in range(1, SEGMENTS - len(self.codes) + 1)]
+        values = {"tune": self.tune_v}
+        values.update({f"seq_code_{k + 1}": code for k, code in enumerate(codes)})
+        values.update({f"seq_time_{k + 1}": time for k, time in enumerate(times[:SEGMENTS - 1])})
+        return values
+
+
+def fixture_text():
+    """The analog fixture with absolute includes, and without its code sources and its .ic start."""
+    lines = []
+    dropped = {"code sources": 0, ".ic lines": 0}
+    in_code_source = False
+    for line in FIXTURE.read_text().splitlines():
+        if in_code_source and line.startswith("+"):
+            continue
+        in_code_source = re.match(r"vcode[0-3]\s", line, re.IGNORECASE) is not None
+        if in_code_source:
+            dropped["code sources"] += 1
+            continue
+        if line.lower().startswith(".ic "):
+            dropped[".ic lines"] += 1
+            continue
+        include = re.match(r"(\.include\s+)(\S+)\s*$", line, re.IGNORECASE)
+        if include and not os.path.isabs(include.group(2)):
+            line = include.group(1) + str((FIXTURE.parent / include.group(2)).resolve())
+        lines.append(line)
+    if dropped != {"code sources": 4, ".ic lines": 1}:
+        raise BenchError(f"{FIXTURE}: expected 4 code sources and one .ic line to replace, found {dropped}")
+    return "\n".join(lines)
+
+
+def code_sources():
+    lines = []
+    for bit in range(4):
+        weight = 2 ** bit
+        points = [f"0 {{vdig * code_bit(seq_code_1, {weight})}}"]
+        for k in range(1, SEGMENTS):
+            points.append(f"{{seq_time_{k}}} {{vdig * code_bit(seq_code_{k}, {weight})}}")
+            points.append(f"{{seq_time_{k} + {SWITCH_RAMP_S:g}}} {{vdig * code_bit(seq_code_{k + 1}, {weight})}}")
+        lines.append(f"vcode{bit} code{bit} 0 pwl(" + points[0])
+        lines += ["+ " + point for point in points[1:]]
+        lines.append("+ )")
+    return "\n".join(lines)
+
+
+def deck_text(fixture, runs):
+    lines = [TITLE, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             fixture, "", "* CODE SEQUENCE", code_sources()]
+    lines += [f".param {key} = {value:.6g}" for key, value in runs[0].parameters().items()]
+    lines += ["", "* START", KICK, "", ".control", "set num_threads=1"]
+    for index, run in enumerate(runs):
+        if index:
+            lines += [f"alterparam {key} = {value:.6g}" for key, value in run.parameters().items()]
+            lines.append("reset")
+        lines += ["save v(outi_p) v(outi_n)",
+                  f"tran 2p {run.switches_s()[-1] * 1e9:.4f}n 0 10p",
+                  "let ring = v(outi_p) - v(outi_n)",
+                  f"wrdata {run.name}.txt ring"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(run_folder, fixture, name, runs):
+    """Settled frequency of every segment of every run in one ngspice process, in order."""
+    deck = run_folder / f"{name}.sp"
+    deck.write_text(deck_text(fixture, runs))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(log)
+    failure = FAILURE.search(log)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
+        raise BenchError(f"{deck.name}: {reason}; see {deck.with_suffix('.log')}")
+
+    frequencies = []
+    for run in runs:
+        try:
+            time, ring = read_ring(run_folder / f"{run.name}.txt")
+            starts = [0.0] + run.switches_s()[:-1]
+            for index, (start, end) in enumerate(zip(starts, run.switches_s())):
+                inside = (time >= start) & (time <= end)
+                settle = KICK_SETTLE_PERIODS if index == 0 else SWITCH_SETTLE_PERIODS
+                frequencies.append(settled_frequency(time[inside], ring[inside], settle, LAG_PERIODS))
+        except MeasurementError as error:
+            raise BenchError(f"{deck.name}, {run.name}: {error}") from None
+    return frequencies
+
+
+def make_run(name, codes, tune_v, lowest_hz):
+    """A run whose segments each last long enough at the lowest frequency that lowest_hz(code) allows."""
+    lengths = []
+    for index, code in enumerate(codes):
+        settle = KICK_SETTLE_PERIODS if index == 0 else SWITCH_SETTLE_PERIODS
+        lengths.append((settle + WINDOW_PERIODS + LAG_PERIODS + SPARE_PERIODS) / lowest_hz(code))
+    return Run(name, codes, tune_v, lengths)
+
+
+def sweep(run_folder, fixture):
+    """Transistor frequencies: code 0 first, since it bounds every other run's length, then the chains and the
+    tune points, four processes at most."""
+    first = make_run("code0", [0], 0.0, lambda code: LOWEST_CODE0_HZ)
+    frequency_0 = simulate(run_folder, fixture, "code0", [first])[0]
+
+    def lowest(code):
+        return frequency_0 / (1 + LARGEST_UNIT_RATIO * code)
+
+    chains = [make_run("chain_" + "_".join(map(str, codes)), codes, 0.0, lowest) for codes in CHAINS]
+    tunes = [make_run(f"tune_{'up' if tune > 0 else 'down'}", [TUNE_CODE], tune,
+                      lambda code, tune=tune: lowest(code) * (1 - LARGEST_TUNE_FALL if tune < 0 else 1))
+             for tune in TUNES_V]
+    processes = [chains[0:1], chains[1:3], chains[3:5], chains[5:6] + tunes]
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = [pool.submit(simulate, run_folder, fixture, f"sweep{index}", runs)
+                for index, runs in enumerate(processes)]
+        results = [job.result() for job in jobs]
+
+    band = {0: frequency_0}
+    tuned = []
+    for runs, frequencies in zip(processes, results):
+        segments = [(code, run.tune_v) for run in runs for code in run.codes]
+        for (code, tune), frequency in zip(segments, frequencies):
+            if tune:
+                tuned.append((code, tune, frequency))
+            else:
+                band[code] = frequency
+    if sorted(band) != list(range(model.CODES)):
+        raise BenchError(f"codes measured: {sorted(band)}")
+    return [band[code] for code in range(model.CODES)], tuned
+
+
+def main():
+    run_folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        fixture = fixture_text()
+        band, tuned = sweep(run_folder, fixture)
+        codes = list(range(model.CODES)) + [code for code, _, _ in tuned]
+        tunes = [0.0] * model.CODES + [tune for _, tune, _ in tuned]
+        fitted = model.fit(codes, tunes, band + [frequency for _, _, frequency in tuned])
+        error_pct = model.worst_error_pct(fitted, band)
+
+        # CALIBRATION
+        # jerboa_cal searches against the fitted model, and the code it ends on is then run on transistors.
+        calibration = run_calibration(fitted.band(), window_cycles=32, workdir=run_folder / "calibration", seed=1)
+        cal_code = calibration["code"]
+        cal_hz = float(fitted.frequency(cal_code))
+        centre = make_run("centre", [cal_code], 0.0, lambda code: cal_hz * (1 - LARGEST_TUNE_FALL))
+        centre_hz = simulate(run_folder, fixture, "centre", [centre])[0]
+    except (BenchError, model.ModelError, CalibrationError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for code, frequency in enumerate(band):
+        print(f"f_code{code}_ghz = {frequency / 1e9:.6f}")
+    for code, tune, frequency in tuned:
+        print(f"f_code{code}_{'up' if tune > 0 else 'down'}_ghz = {frequency / 1e9:.6f}")
+    print(f"f0_ghz = {fitted.f0_hz / 1e9:.6f}")
+    print(f"unit_ratio = {fitted.unit_ratio:.6f}")
+    print(f"alpha = {fitted.alpha:.6f}")
+    print(f"bit_deficit = {fitted.bit_deficit:.6f}")
+    print(f"tune_gain_per_v = {fitted.tune_gain:.6f}")
+    print(f"freq_error_pct = {error_pct:.4f}")
+    print(f"final_us = {calibration['final_us']:.5f}")
+    print(f"cal_code = {cal_code}")
+    print(f"cal_fail = {calibration['cal_fail']}")
+    print(f"cal_freq_ghz = {cal_hz / 1e9:.6f}")
+    print(f"centre_freq_ghz = {centre_hz / 1e9:.6f}")
+    print(f"centre_error_pct = {100 * abs(centre_hz / TARGET_HZ - 1):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
