@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from jerboa_iq import model
 from jerboa_iq.calibration import CalibrationError, run_calibration
 from jerboa_iq.quadrature import MeasurementError
-from jerboa_iq.ring_frequency import WINDOW_PERIODS, read_ring, settled_frequency
+from jerboa_iq.ring_frequency import WINDOW_PERIODS, NotSettled, read_ring, settled_frequency
 
 FIXTURE = ROOT / "bench/analog_fixture.spice"
 TARGET_HZ = 2.44e9
@@ -53,11 +53,16 @@ class BenchError(Exception):
     pass
 
 
+class RunNotSettled(BenchError):
+    pass
+
+
 @dataclass
 class Run:
     name: str
     codes: list
     tune_v: float
+    settles: list  # periods skipped in each segment
     lengths_s: list
 
     def switches_s(self):
@@ -146,47 +151,63 @@ def simulate(run_folder, fixture, name, runs):
         try:
             time, ring = read_ring(run_folder / f"{run.name}.txt")
             starts = [0.0] + run.switches_s()[:-1]
-            for index, (start, end) in enumerate(zip(starts, run.switches_s())):
+            for start, end, settle in zip(starts, run.switches_s(), run.settles):
                 inside = (time >= start) & (time <= end)
-                settle = KICK_SETTLE_PERIODS if index == 0 else SWITCH_SETTLE_PERIODS
                 frequencies.append(settled_frequency(time[inside], ring[inside], settle, LAG_PERIODS))
+        except NotSettled as error:
+            raise RunNotSettled(f"{deck.name}, {run.name}: {error}") from None
         except MeasurementError as error:
             raise BenchError(f"{deck.name}, {run.name}: {error}") from None
     return frequencies
 
 
-def make_run(name, codes, tune_v, lowest_hz):
+def make_run(name, codes, tune_v, lowest_hz, scale=1):
     """A run whose segments each last long enough at the lowest frequency that lowest_hz(code) allows."""
-    lengths = []
-    for index, code in enumerate(codes):
-        settle = KICK_SETTLE_PERIODS if index == 0 else SWITCH_SETTLE_PERIODS
-        lengths.append((settle + WINDOW_PERIODS + LAG_PERIODS + SPARE_PERIODS) / lowest_hz(code))
-    return Run(name, codes, tune_v, lengths)
+    settles = [scale * (KICK_SETTLE_PERIODS if index == 0 else SWITCH_SETTLE_PERIODS) for index in range(len(codes))]
+    lengths = [(settle + WINDOW_PERIODS + LAG_PERIODS + SPARE_PERIODS) / lowest_hz(code)
+               for settle, code in zip(settles, codes)]
+    return Run(name, codes, tune_v, settles, lengths)
+
+
+def simulate_settled(run_folder, fixture, name, make_runs):
+    """simulate, once more with twice the settling periods where a segment had not settled.
+
+    At ss_cold the ring creeps on for some 20 periods after the kick, where elsewhere it settles in 6.
+    """
+    try:
+        return simulate(run_folder, fixture, name, make_runs(1))
+    except RunNotSettled as error:
+        print(f"model: {error}; run again with twice the settling periods", file=sys.stderr)
+        return simulate(run_folder, fixture, f"{name}_longer", make_runs(2))
 
 
 def sweep(run_folder, fixture):
     """Transistor frequencies: code 0 first, since it bounds every other run's length, then the chains and the
     tune points, four processes at most."""
-    first = make_run("code0", [0], 0.0, lambda code: LOWEST_CODE0_HZ)
-    frequency_0 = simulate(run_folder, fixture, "code0", [first])[0]
+    frequency_0 = simulate_settled(run_folder, fixture, "code0",
+                                   lambda scale: [make_run("code0", [0], 0.0, lambda code: LOWEST_CODE0_HZ, scale)])[0]
 
     def lowest(code):
         return frequency_0 / (1 + LARGEST_UNIT_RATIO * code)
 
-    chains = [make_run("chain_" + "_".join(map(str, codes)), codes, 0.0, lowest) for codes in CHAINS]
-    tunes = [make_run(f"tune_{'up' if tune > 0 else 'down'}", [TUNE_CODE], tune,
-                      lambda code, tune=tune: lowest(code) * (1 - LARGEST_TUNE_FALL if tune < 0 else 1))
-             for tune in TUNES_V]
-    processes = [chains[0:1], chains[1:3], chains[3:5], chains[5:6] + tunes]
+    def lowest_tuned(code, tune):
+        return lowest(code) * (1 - LARGEST_TUNE_FALL if tune < 0 else 1)
+
+    def processes(scale):
+        chains = [make_run("chain_" + "_".join(map(str, codes)), codes, 0.0, lowest, scale) for codes in CHAINS]
+        tunes = [make_run(f"tune_{'up' if tune > 0 else 'down'}", [TUNE_CODE], tune,
+                          lambda code, tune=tune: lowest_tuned(code, tune), scale) for tune in TUNES_V]
+        return [chains[0:1], chains[1:3], chains[3:5], chains[5:6] + tunes]
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = [pool.submit(simulate, run_folder, fixture, f"sweep{index}", runs)
-                for index, runs in enumerate(processes)]
+        jobs = [pool.submit(simulate_settled, run_folder, fixture, f"sweep{index}",
+                            lambda scale, index=index: processes(scale)[index]) for index in range(4)]
         results = [job.result() for job in jobs]
+    runs_made = processes(1)
 
     band = {0: frequency_0}
     tuned = []
-    for runs, frequencies in zip(processes, results):
+    for runs, frequencies in zip(runs_made, results):
         segments = [(code, run.tune_v) for run in runs for code in run.codes]
         for (code, tune), frequency in zip(segments, frequencies):
             if tune:
@@ -213,8 +234,8 @@ def main():
         calibration = run_calibration(fitted.band(), window_cycles=32, workdir=run_folder / "calibration", seed=1)
         cal_code = calibration["code"]
         cal_hz = float(fitted.frequency(cal_code))
-        centre = make_run("centre", [cal_code], 0.0, lambda code: cal_hz * (1 - LARGEST_TUNE_FALL))
-        centre_hz = simulate(run_folder, fixture, "centre", [centre])[0]
+        centre_hz = simulate_settled(run_folder, fixture, "centre", lambda scale: [
+            make_run("centre", [cal_code], 0.0, lambda code: cal_hz * (1 - LARGEST_TUNE_FALL), scale)])[0]
     except (BenchError, model.ModelError, CalibrationError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,10 @@ from jerboa_iq.quadrature import MeasurementError, rising_crossings
 WINDOW_PERIODS = 16
 
 
+class NotSettled(MeasurementError):
+    pass
+
+
 def read_ring(path):
     """Time and differential ring voltage from a two-column wrdata file."""
     path = Path(path)
@@ -47,5 +51,5 @@ def settled_frequency(time, signal, settle_periods=10, lag_periods=4, tolerance=
     end = len(crossings) - 1 - lag_periods
     earlier = WINDOW_PERIODS / (crossings[end] - crossings[end - WINDOW_PERIODS])
     if abs(last / earlier - 1) > tolerance:
-        raise MeasurementError(f"not settled: {earlier:.6g} Hz, then {last:.6g} Hz {lag_periods} periods later")
+        raise NotSettled(f"not settled: {earlier:.6g} Hz, then {last:.6g} Hz {lag_periods} periods later")
     return last
