@@ -2,25 +2,34 @@
 """Write the search thresholds of jerboa_cal: rtl/jerboa_cal_thresholds.svh and bench/thresholds.spice."""
 import argparse
 import math
+import sys
+import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from jerboa_iq.model import FrequencyModel
 
 REFERENCE_HZ = 40e6
 TARGET_HZ = 2.44e9
 DIVIDE = 16
 FRACTION_BITS = 4
 
-# Bank law f(n) = f(0) (1 + n Cu/C0)^-alpha. Design values until the model fits them per corner.
-UNIT_RATIO = 0.05
-ALPHA = 1.0
+# Bank law of the model bench, fitted over the four corners by scripts/bank_fit.py
+BANK_LAW = tomllib.loads((Path(__file__).resolve().parent / "bank_law.toml").read_text())
+UNIT_RATIO = BANK_LAW["unit_ratio"]
+ALPHA = BANK_LAW["alpha"]
+BIT_DEFICIT = BANK_LAW["bit_deficit"]
 
 
 def target_count(window_cycles):
     return TARGET_HZ / DIVIDE * window_cycles / REFERENCE_HZ
 
 
-def step_ratio(code, unit_ratio, alpha):
+def step_ratio(code, unit_ratio, alpha, bit_deficit=BIT_DEFICIT):
     """f(code - 1) / f(code)."""
-    return ((1 + code * unit_ratio) / (1 + (code - 1) * unit_ratio)) ** alpha
+    law = FrequencyModel(1.0, unit_ratio, alpha, bit_deficit, 0.0)
+    return float(law.frequency(code - 1) / law.frequency(code))
 
 
 def thresholds(window_cycles, unit_ratio, alpha):
