@@ -22,16 +22,22 @@ def test_target_counts():
 
 
 def test_step_ratio_is_the_faster_over_the_slower_code():
-    assert thresholds.step_ratio(1, 0.05, 1.0) == pytest.approx(1.05)
-    assert thresholds.step_ratio(15, 0.05, 0.5) == pytest.approx(math.sqrt(1.75 / 1.70))
+    assert thresholds.step_ratio(1, 0.05, 1.0, 0.0) == pytest.approx(1.05)
+    assert thresholds.step_ratio(15, 0.05, 0.5, 0.0) == pytest.approx(math.sqrt(1.75 / 1.70))
+
+
+def test_step_ratio_with_bit_deficit():
+    # code 1 holds 1 - 0.1 units; code 8 (one bit on) holds 7.9 and code 7 (three bits on) 6.7
+    assert thresholds.step_ratio(1, 0.05, 1.0, 0.1) == pytest.approx(1.045)
+    assert thresholds.step_ratio(8, 0.05, 1.0, 0.1) == pytest.approx((1 + 0.05 * 7.9) / (1 + 0.05 * 6.7))
 
 
 def test_keep_count_is_the_count_above_the_midpoint():
     # code 8: 244 / sqrt(1.40 / 1.35) = 239.60, so 240 keeps and 239 drops
-    assert thresholds.threshold(8, 244.0, 0.05, 1.0) == pytest.approx(239.603, abs=1e-3)
-    assert thresholds.keep_counts(244.0, 0.05, 1.0)[8] == 240
+    assert thresholds.threshold(8, 244.0, 0.05, 1.0, 0.0) == pytest.approx(239.603, abs=1e-3)
+    assert thresholds.keep_counts(244.0, 0.05, 1.0, 0.0)[8] == 240
     # code 8 of the short window: 14.975, so 15 keeps
-    assert thresholds.keep_counts(15.25, 0.05, 1.0)[8] == 15
+    assert thresholds.keep_counts(15.25, 0.05, 1.0, 0.0)[8] == 15
 
 
 def test_last_count_bounds():
