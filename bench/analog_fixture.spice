@@ -27,5 +27,8 @@ xdut vdd3v3 0 vref ibias tune_p tune_n code0 code1 code2 code3 osc_en tune_hold
 .include mixer_gates.spice
 cdiv_clk div_clk 0 10f ; logic input and wire, estimate
 
-* The steady state is all this bench measures, so the ring starts from an initial imbalance.
-.ic v(xdut.xrail.ip)=1.1 v(xdut.xrail.in)=0.8
+* START
+* The benches measure the steady state, so a 50 fC pulse across stage i starts the ring near full swing at its
+* own common mode. An .ic imbalance would pull the common mode down instead, which lifts the rail by up to
+* 0.27 V and leaves the ring settling for 15 ns.
+ikick xdut.xrail.in xdut.xrail.ip pwl(0 0 10p 1m 50p 1m 60p 0)

@@ -28,10 +28,10 @@ foreach code_value 0 15 8
     save @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     save @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     save @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
-    tran 2p 25n 0 10p
+    tran 2p 18n 0 10p
     let outi = v(outi_p) - v(outi_n)
-    meas tran rise_a when outi=0 td=16n rise=1
-    meas tran rise_b when outi=0 td=16n rise=11
+    meas tran rise_a when outi=0 td=8n rise=1
+    meas tran rise_b when outi=0 td=8n rise=11
     let freq = 10 / (rise_b - rise_a)
     set freq_list = ( $freq_list $&freq )
 
@@ -55,17 +55,17 @@ foreach code_value 0 15 8
       set ratio_list = ( $ratio_list $&ratio )
     end
 
-    * Least Vds - Vdsat over the last 9 ns of the pair, followers and tail of stage i
+    * Least Vds - Vdsat over the last 10 ns of the pair, followers and tail of stage i
     let excess_pair_p = @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let excess_pair_n = @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_pair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let excess_follow_p = @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let excess_follow_n = @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep_follow_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let excess_tail = @m.xrep_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xrep_tail.msky130_fd_pr__nfet_01v8[vdsat]
-    meas tran least_pair_p min excess_pair_p from=16n to=25n
-    meas tran least_pair_n min excess_pair_n from=16n to=25n
-    meas tran least_follow_p min excess_follow_p from=16n to=25n
-    meas tran least_follow_n min excess_follow_n from=16n to=25n
-    meas tran least_tail min excess_tail from=16n to=25n
+    meas tran least_pair_p min excess_pair_p from=8n to=18n
+    meas tran least_pair_n min excess_pair_n from=8n to=18n
+    meas tran least_follow_p min excess_follow_p from=8n to=18n
+    meas tran least_follow_n min excess_follow_n from=8n to=18n
+    meas tran least_tail min excess_tail from=8n to=18n
     let margin = min(min(min(least_pair_p, least_pair_n), min(least_follow_p, least_follow_n)), least_tail)
     set margin_list = ( $margin_list $&margin )
     meas tran supply find v(vdd3v3) at=1n
@@ -99,12 +99,20 @@ if $typical eq 1
     if $variant eq 4
       alterparam tune = 0.1
     end
+    * The drains started at 0 V take longer to settle, so that run keeps the longer window of the earlier
+    * .ic start.
+    set stop = 18n
+    set from = 8n
+    if $variant eq 2
+      set stop = 25n
+      set from = 16n
+    end
     reset
     save v(outi_p) v(outi_n)
-    tran 2p 25n 0 10p
+    tran 2p $stop 0 10p
     let outi = v(outi_p) - v(outi_n)
-    meas tran rise_a when outi=0 td=16n rise=1
-    meas tran rise_b when outi=0 td=16n rise=11
+    meas tran rise_a when outi=0 td=$from rise=1
+    meas tran rise_b when outi=0 td=$from rise=11
     let freq = 10 / (rise_b - rise_a)
     set freq_list = ( $freq_list $&freq )
   end

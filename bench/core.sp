@@ -53,8 +53,10 @@ xdummy_n2 0 dummy_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 p
 .include $ROOT/circuit/cml_prebuffer.spice
 .include $ROOT/layout/vco_core_wells.spice
 
-* The steady state is all this bench measures, so the ring starts from an initial imbalance.
-.ic v(ip)=1.1 v(in)=0.8
+* START
+* The bench measures the steady state, so a 50 fC pulse across stage i starts the ring near full swing at its own
+* common mode.
+ikick in ip pwl(0 0 10p 1m 50p 1m 60p 0)
 
 .control
 set num_threads=1
@@ -65,10 +67,10 @@ foreach code_value 0 15
   alterparam code = $code_value
   reset
   save v(ip) v(in)
-  tran 2p 30n 0 10p
+  tran 2p 18n 0 10p
   let ring_i = v(ip) - v(in)
-  meas tran rise_a when ring_i=0 td=20n rise=1
-  meas tran rise_b when ring_i=0 td=20n rise=11
+  meas tran rise_a when ring_i=0 td=8n rise=1
+  meas tran rise_b when ring_i=0 td=8n rise=11
   let freq = 10 / (rise_b - rise_a)
   set freq_list = ( $freq_list $&freq )
 end

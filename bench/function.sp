@@ -10,14 +10,14 @@ set num_threads=1
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) i(vsupply) v(unit_ratio)
 
 * CODE 8
-tran 2p 25n 0 10p
+tran 2p 15n 0 10p
 let outi = v(outi_p) - v(outi_n)
 let outq = v(outq_p) - v(outq_n)
-meas tran swing_i8 pp outi from=16n to=25n
-meas tran swing_q8 pp outq from=16n to=25n
-meas tran supply_avg avg i(vsupply) from=16n to=25n
-meas tran rise_a when outi=0 td=16n rise=1
-meas tran rise_b when outi=0 td=16n rise=11
+meas tran swing_i8 pp outi from=8n to=15n
+meas tran swing_q8 pp outq from=8n to=15n
+meas tran supply_avg avg i(vsupply) from=8n to=15n
+meas tran rise_a when outi=0 td=8n rise=1
+meas tran rise_b when outi=0 td=8n rise=11
 let swing8 = 1000 * min(swing_i8, swing_q8)
 let idd = -1000 * supply_avg
 let freq8 = 10 / (rise_b - rise_a)
@@ -36,13 +36,13 @@ set unit_value = "$&unit"
 
 alterparam code = $&landing
 reset
-tran 2p 25n 0 10p
+tran 2p 15n 0 10p
 let outi = v(outi_p) - v(outi_n)
 let outq = v(outq_p) - v(outq_n)
-meas tran swing_il pp outi from=16n to=25n
-meas tran swing_ql pp outq from=16n to=25n
-meas tran rise_c when outi=0 td=16n rise=1
-meas tran rise_d when outi=0 td=16n rise=11
+meas tran swing_il pp outi from=8n to=15n
+meas tran swing_ql pp outq from=8n to=15n
+meas tran rise_c when outi=0 td=8n rise=1
+meas tran rise_d when outi=0 td=8n rise=11
 let landing_freq = 10 / (rise_d - rise_c)
 let landing_swing = 1000 * min(swing_il, swing_ql)
 
@@ -64,13 +64,13 @@ set refined_value = "$&refined"
 if refined ne landing
   alterparam code = $refined_value
   reset
-  tran 2p 25n 0 10p
+  tran 2p 15n 0 10p
   let outi = v(outi_p) - v(outi_n)
   let outq = v(outq_p) - v(outq_n)
-  meas tran swing_ir pp outi from=16n to=25n
-  meas tran swing_qr pp outq from=16n to=25n
-  meas tran rise_e when outi=0 td=16n rise=1
-  meas tran rise_f when outi=0 td=16n rise=11
+  meas tran swing_ir pp outi from=8n to=15n
+  meas tran swing_qr pp outq from=8n to=15n
+  meas tran rise_e when outi=0 td=8n rise=1
+  meas tran rise_f when outi=0 td=8n rise=11
   let landing_freq = 10 / (rise_f - rise_e)
   let landing_swing = 1000 * min(swing_ir, swing_qr)
 end

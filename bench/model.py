@@ -42,11 +42,7 @@ SWITCH_RAMP_S = 100e-12
 
 FAILURE = re.compile(r"^\s*(Error|ERROR)|aborted|doAnalyses|timestep too small", re.MULTILINE)
 
-TITLE = "jerboa-iq model: whole analog circuit through chains of codes, each run started by a differential kick"
-
-# A 50 fC pulse across stage i starts the ring near full swing at its own common mode. The fixture's .ic pulls
-# the common mode down instead, which lifts the rail by up to 0.27 V and leaves the ring settling for 15 ns.
-KICK = "ikick xdut.xrail.in xdut.xrail.ip pwl(0 0 10p 1m 50p 1m 60p 0)"
+TITLE = "jerboa-iq model: whole analog circuit through chains of codes, each run started by the fixture's kick"
 
 
 class BenchError(Exception):
@@ -80,9 +76,10 @@ class Run:
 
 
 def fixture_text():
-    """The analog fixture with absolute includes, and without its code sources and its .ic start."""
+    """The analog fixture with absolute includes, and without its code sources."""
     lines = []
-    dropped = {"code sources": 0, ".ic lines": 0}
+    dropped = {"code sources": 0}
+    kicks = 0
     in_code_source = False
     for line in FIXTURE.read_text().splitlines():
         if in_code_source and line.startswith("+"):
@@ -91,15 +88,13 @@ def fixture_text():
         if in_code_source:
             dropped["code sources"] += 1
             continue
-        if line.lower().startswith(".ic "):
-            dropped[".ic lines"] += 1
-            continue
+        kicks += line.lower().startswith("ikick ")
         include = re.match(r"(\.include\s+)(\S+)\s*$", line, re.IGNORECASE)
         if include and not os.path.isabs(include.group(2)):
             line = include.group(1) + str((FIXTURE.parent / include.group(2)).resolve())
         lines.append(line)
-    if dropped != {"code sources": 4, ".ic lines": 1}:
-        raise BenchError(f"{FIXTURE}: expected 4 code sources and one .ic line to replace, found {dropped}")
+    if dropped != {"code sources": 4} or kicks != 1:
+        raise BenchError(f"{FIXTURE}: expected 4 code sources to replace and one kick, found {dropped} and {kicks}")
     return "\n".join(lines)
 
 
@@ -121,7 +116,7 @@ def deck_text(fixture, runs):
     lines = [TITLE, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              fixture, "", "* CODE SEQUENCE", code_sources()]
     lines += [f".param {key} = {value:.6g}" for key, value in runs[0].parameters().items()]
-    lines += ["", "* START", KICK, "", ".control", "set num_threads=1"]
+    lines += ["", ".control", "set num_threads=1"]
     for index, run in enumerate(runs):
         if index:
             lines += [f"alterparam {key} = {value:.6g}" for key, value in run.parameters().items()]

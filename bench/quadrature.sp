@@ -8,7 +8,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n)
-tran 2p 25n 0 10p
+tran 2p 15n 0 10p
 
 linearize v(outi_p) v(outi_n) v(outq_p) v(outq_n)
 let outi = v(outi_p) - v(outi_n)

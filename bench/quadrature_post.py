@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jerboa_iq.quadrature import MeasurementError, phase, quadrature_error, read_waveforms
 
-SETTLE_S = 16e-9
+SETTLE_S = 8e-9
 
 
 def main():
