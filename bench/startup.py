@@ -18,8 +18,8 @@ from jerboa_iq.spice import BenchError, run_deck, write_deck  # noqa: E402
 ROOT = Path.cwd()
 LOGIC = ROOT / "build/rtl/jerboa_cal.vvp"
 SAMPLE_S = 10e-12
-NOISE_FROM_S = 95e-9
-NOISE_TO_S = 140e-9
+NOISE_FROM_S = 63e-9
+NOISE_TO_S = 108e-9
 NOISE_SEEDS = {"noise_i": 1, "noise_q": 2}
 FIGURES = ["enable_ns", "swing_ns", "count_error", "first_step_right"]
 

@@ -16,9 +16,9 @@ jerboa-iq startup: whole IP with jerboa_cal co-simulated, short window, up to th
 vlogic vdig 0 {vdig}
 
 * CLOCK, RESET AND WINDOW SELECT
-vclock clk_ref_source 0 pulse(0 {vdig} 10n 1n 1n 11.5n 25n)
+vclock clk_ref_source 0 pulse(0 {vdig} 3n 1n 1n 11.5n 25n)
 rclock clk_ref_source clk_ref 50
-vreset rst_n_source 0 pwl(0 0 40n 0 41n {vdig})
+vreset rst_n_source 0 pwl(0 0 5n 0 6n {vdig})
 rreset rst_n_source rst_n 50
 vwindow win_short 0 {vdig}
 
@@ -32,9 +32,9 @@ xdut vdd3v3 vdig 0 vref ibias tune_p tune_n clk_ref rst_n win_short outi_p outi_
 .include $ROOT/bench/mixer_gates.spice
 
 * RING NOISE
-* Seeded gaussian currents across each stage's outputs, 10 ps samples from 95 to 140 ns, written by
+* Seeded gaussian currents across each stage's outputs, 10 ps samples from 63 to 108 ns, written by
 * bench/startup.py into noise.spice and sized from .noise of the stopped ring, so the ring starts from noise
-* of its own size and not from a kick. Enable comes at about 110 ns. Outside that span the samples would only
+* of its own size and not from a kick. Enable comes at about 78 ns. Outside that span the samples would only
 * add breakpoints, since the ring is stopped before it and at full swing after it.
 .include noise.spice
 gnoise_i xdut.xanalog.xrail.ip xdut.xanalog.xrail.in noise_i 0 1
@@ -47,7 +47,15 @@ set num_threads=1
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) v(xdut.osc_en) v(xdut.code2) v(xdut.code3)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
 + v(xdut.xanalog.vreg) v(xdut.xanalog.xrail.nbias) v(vdig) v(threshold) v(xdut.div_clk)
-tran 2p 400n 0 10p
+* The first decision comes between 320 and 360 ns with the corner, so the run pauses there and goes on for
+* 3 ns to read the count.
+stop when v(xdut.code2) > 0.8 when time > 150n
+tran 2p 368n 0 10p
+let decision_seen = time[length(time) - 1]
+let stop_at = decision_seen + 3n
+delete all
+stop when time > $&stop_at
+resume
 let outi = v(outi_p) - v(outi_n)
 let outq = v(outq_p) - v(outq_n)
 
@@ -69,8 +77,9 @@ let full_q = 0.45 * steady_q
 meas tran t_full_i when outi=$&full_i rise=1 td=$&t_enable
 meas tran t_full_q when outq=$&full_q rise=1 td=$&t_enable
 let swing_time = 1e9 * (max(t_full_i, t_full_q) - t_enable)
+let quiet_from = t_enable - 10n
 let quiet_until = t_enable - 1n
-meas tran stopped_i pp outi from=100n to=$&quiet_until
+meas tran stopped_i pp outi from=$&quiet_from to=$&quiet_until
 let stopped_swing = 1000 * stopped_i
 let steady_swing = 1000 * min(steady_i, steady_q)
 echo swing_ns = $&swing_time
@@ -121,7 +130,6 @@ let freq_ghz = ring_freq / 1e9
 echo window_freq_ghz = $&freq_ghz
 
 * RAIL AND BIAS AT ENABLE
-let quiet_from = t_enable - 10n
 let settle_to = t_enable + 30n
 meas tran vreg_before avg v(xdut.xanalog.vreg) from=$&quiet_from to=$&t_enable
 meas tran vreg_high max v(xdut.xanalog.vreg) from=$&t_enable to=$&settle_to
