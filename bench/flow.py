@@ -16,6 +16,8 @@ CORNER_LIBS = {
     "slow": LIB_DIR / "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": LIB_DIR / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
+# The flow comes last in a sign-off run, where the ngspice runs are ending, so routing takes every core.
+FLOW_THREADS = 8
 
 
 def fail(message):
@@ -70,7 +72,8 @@ def corner_slack(corner, check, results, work, env):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/flow")).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, JERBOA_ROOT=str(ROOT), JERBOA_WORK=str(work / "orfs"))
+    # signoff sets OMP_NUM_THREADS=1, which nproc follows, so ORFS would place and route on one thread.
+    env = dict(os.environ, JERBOA_ROOT=str(ROOT), JERBOA_WORK=str(work / "orfs"), NUM_CORES=str(FLOW_THREADS))
     config = ROOT / "flow/config.mk"
     run(["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={config}"], work / "orfs.log", env, 1500)
 
