@@ -37,7 +37,9 @@ layout:
 layout-picture: layout
 	$(LAYOUT_PYTHON) layout/vco_core.py --picture doc/vco_core_layout.png
 
-test: build venv pytest signoff
+# pytest needs one core for under a minute, so it runs beside the sign-off.
+test: build venv layout
+	$(MAKE) -j2 --output-sync=target pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
