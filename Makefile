@@ -7,7 +7,7 @@ VVP := build/rtl/jerboa_cal.vvp
 # The benches' own scripts run as python3, so the environment goes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv test pytest signoff thresholds layout layout-picture crossings mismatch clean
+.PHONY: all build venv test pytest signoff thresholds layout layout-picture datasheet crossings mismatch clean
 
 all: build venv layout
 	signoff sim signoff/jerboa_iq.toml function --corner tt
@@ -57,6 +57,14 @@ signoff: build venv layout
 	  test "$$(cat build/logs/$$name.status)" = 0 || failed=1; \
 	done; \
 	exit $$failed
+
+# DATASHEET
+# The table and curves of doc/datasheet.rst from one signoff run, named by RUN_NAME
+RUN_FOLDER ?= build/signoff
+
+datasheet: venv
+	@test -n "$(RUN_NAME)" || { echo "RUN_NAME must name the run, for example RUN_NAME='fresh-clone .ci/run of commit abc1234'"; exit 1; }
+	$(PYTHON) scripts/datasheet.py $(RUN_FOLDER) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

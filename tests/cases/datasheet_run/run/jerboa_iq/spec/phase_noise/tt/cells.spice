@@ -1,0 +1,7 @@
+* The cells of bench phase_noise
+* vco_core, extracted by Magic
+.subckt vco_core vreg vss ip in qp qn
+.ends
+* ldo
+.subckt ldo vdd3v3 vss vref vreg
+.ends

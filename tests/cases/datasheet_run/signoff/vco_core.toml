@@ -1,0 +1,5 @@
+include = "signoff/vco_core.limits.toml"
+
+[[bench]]
+name = "core"
+deck = "bench/core.sp"
