@@ -22,7 +22,7 @@ def run(tmp_path):
 
 
 def write(run, out):
-    datasheet.write_datasheet(run / "run", "synthetic run", run / "signoff", out)
+    datasheet.write_datasheet(run / "run", "synthetic run", run / "config", out)
     return table_rows((out / "datasheet_rows.rst").read_text())
 
 
@@ -173,7 +173,7 @@ def test_pictures_are_written_and_repeat(run, tmp_path):
 
 def test_command_line_names_the_failure(run, tmp_path, capsys):
     (run / "run/vco_core/report.json").unlink()
-    status = datasheet.main([str(run / "run"), "--name", "synthetic run", "--signoff", str(run / "signoff"),
+    status = datasheet.main([str(run / "run"), "--name", "synthetic run", "--signoff", str(run / "config"),
                              "--out", str(tmp_path / "out")])
     assert status == 1
     assert "vco_core/report.json: missing" in capsys.readouterr().err

@@ -1,4 +1,4 @@
-include = "signoff/jerboa_iq.limits.toml"
+include = "config/jerboa_iq.limits.toml"
 
 [[bench]]
 name = "function"

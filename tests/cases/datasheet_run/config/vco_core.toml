@@ -1,4 +1,4 @@
-include = "signoff/vco_core.limits.toml"
+include = "config/vco_core.limits.toml"
 
 [[bench]]
 name = "core"
