@@ -30,8 +30,8 @@ rejection.
     clk_ref, rst_n, win_short ──► jerboa_cal (SystemVerilog) ◄───────────┘
                   osc_en, code[3:0], tune_hold, cal_done, cal_fail, count[8:0]
 
-The core (vco_core: both ring stages, the tuning devices, the shunt switches and the bank) is drawn in layout and
-every result below uses its extracted netlist. The LDO, bias, tuning converter, code drivers, buffers, divider
+The core (vco_core: both ring stages, the tuning devices, the shunt switches and the bank) is drawn in layout, and
+the benches simulate its extracted netlist. The results table says which netlist each row's run used. The LDO, bias, tuning converter, code drivers, buffers, divider
 and CML-to-CMOS converter are simulated as schematics with estimated wire loads. jerboa_cal is SystemVerilog,
 simulated in Icarus and taken through the OpenROAD flow on sky130hd.
 

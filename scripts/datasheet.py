@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import io
 import json
 import math
 import re
@@ -156,25 +157,23 @@ def read_values(path, rows):
     """Values of each row as (where, value), in the file's order."""
     units = {row["name"]: row.get("unit", "") for row in rows}
     values = {name: [] for name in units}
-    read_text(path)
-    with open(path, newline="") as file:
-        reader = csv.reader(file)
-        header = next(reader, None)
-        if header != VALUES_HEADER:
-            raise DatasheetError(f"{path}: header {header} is not {VALUES_HEADER}")
-        for index, record in enumerate(reader, 2):
-            if not record:
-                continue
-            if len(record) != len(VALUES_HEADER):
-                raise DatasheetError(f"{path}:{index}: {len(record)} fields")
-            name, where, text, unit, _ = (field.strip() for field in record)
-            if name not in units:
-                raise DatasheetError(f"{path}:{index}: row {name!r} is not in the configuration")
-            if not where:
-                raise DatasheetError(f"{path}:{index}: row {name} has no corner")
-            if unit != units[name]:
-                raise DatasheetError(f"{path}:{index}: row {name} in {unit!r}, not {units[name]!r}")
-            values[name].append((where, number(text, f"{path}:{index}: {name}")))
+    reader = csv.reader(io.StringIO(read_text(path)))
+    header = next(reader, None)
+    if header != VALUES_HEADER:
+        raise DatasheetError(f"{path}: header {header} is not {VALUES_HEADER}")
+    for index, record in enumerate(reader, 2):
+        if not record:
+            continue
+        if len(record) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}:{index}: {len(record)} fields")
+        name, where, text, unit, _ = (field.strip() for field in record)
+        if name not in units:
+            raise DatasheetError(f"{path}:{index}: row {name!r} is not in the configuration")
+        if not where:
+            raise DatasheetError(f"{path}:{index}: row {name} has no corner")
+        if unit != units[name]:
+            raise DatasheetError(f"{path}:{index}: row {name} in {unit!r}, not {units[name]!r}")
+        values[name].append((where, number(text, f"{path}:{index}: {name}")))
     return values
 
 
@@ -259,7 +258,10 @@ def corner_folder(where):
 
 
 def worst(row, values):
-    """The value furthest toward the row's limit, with its corner; the first of equal values wins."""
+    """The highest value of a row with an upper limit or the lowest of one with a lower limit, with its corner.
+
+    Of equal values the first in the file wins.
+    """
     pick = max if "max" in row else min
     return pick(values, key=lambda entry: entry[1])
 
@@ -411,6 +413,8 @@ def phase_noise_terms(figures, offsets_hz):
     bias_density = (figures["nbias_noise_nv_rthz"] ** 2 + figures["tail_noise_nv_rthz"] ** 2) * 1e-18
     vctrl_density = (figures["vctrl_noise_nv_rthz"] * 1e-9) ** 2
     terms = {"ring": [], "bias": [], "vctrl": [], "total": []}
+
+    # The bench prints the ISF per fC of injected charge, so q_max is 1 fC.
     try:
         for offset in offsets_hz:
             white = white_phase_noise_dbc_hz(offset, gamma_rms, ring_density, 1e-15) + 10 * math.log10(RING_NODES)
@@ -437,6 +441,11 @@ def phase_noise_curve(run):
     return phase_noise_terms(figures, OFFSETS_HZ)
 
 
+def legend_keys(axes):
+    axes.plot([], [], "o", markersize=3, color="black", label="transistor runs")
+    axes.plot([], [], linewidth=1, color="black", label="model")
+
+
 def save(figure, path, run_name):
     """PNG without the writer's version, so that the same run gives the same bytes."""
     figure.tight_layout()
@@ -456,6 +465,7 @@ def draw_frequency(path, corners, models, run_name):
         line, = axes.plot(codes, frequency_model(figures).band() / 1e9, linewidth=1, label=corner)
         axes.plot(codes, [figures[f"f_code{code}_ghz"] for code in codes], "o", markersize=3,
                   color=line.get_color())
+    legend_keys(axes)
     axes.set_xlabel("code")
     axes.set_ylabel("frequency at zero tune (GHz)")
     axes.set_xticks(codes[::3])
@@ -472,9 +482,10 @@ def draw_tune(path, model, band, tune_points, run_name):
         points = tune_points if code == 8 else {tune: band[(code, tune)] for tune in (-TUNE_V, 0.0, TUNE_V)}
         axes.plot(list(points), list(points.values()), "o", markersize=3, color=line.get_color())
     axes.axhline(TARGET_GHZ, color="0.5", linewidth=0.8)
+    legend_keys(axes)
     axes.set_xlabel("differential tune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, loc="upper left")
     axes.grid(linewidth=0.3)
     save(figure, path, run_name)
 
