@@ -38,7 +38,7 @@ layout-picture: layout
 	$(LAYOUT_PYTHON) layout/vco_core.py --picture doc/vco_core_layout.png
 
 # pytest needs one core for under a minute, so it runs beside the sign-off.
-test: build venv layout
+test: build venv
 	$(MAKE) -j2 --output-sync=target pytest signoff
 
 pytest: venv

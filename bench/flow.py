@@ -74,6 +74,10 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     # signoff sets OMP_NUM_THREADS=1, which nproc follows, so ORFS would place and route on one thread.
     env = dict(os.environ, JERBOA_ROOT=str(ROOT), JERBOA_WORK=str(work / "orfs"), NUM_CORES=str(FLOW_THREADS))
+    # A parallel make above this bench hands its job server down, and the flow's rules then run side by side and
+    # fail ("No rule to make target ... 2_1_floorplan.sdc").
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        env.pop(name, None)
     config = ROOT / "flow/config.mk"
     run(["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={config}"], work / "orfs.log", env, 1500)
 

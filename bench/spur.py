@@ -12,7 +12,7 @@ from jerboa_iq.spice import BenchError, run_deck, write_deck  # noqa: E402
 
 RAIL_STEP_V = 0.02
 INPUT_STEP_V = 0.2
-WORKERS = 2
+WORKERS = 4
 
 # RUNS
 # name: template, parameters, figures it must print

@@ -31,7 +31,7 @@ cdiv_clk div_clk 0 10f ; logic input and wire, estimate
 set num_threads=1
 set numdgt=10
 save v(outi_p) v(outi_n)
-tran 2p 20n 0 10p
+tran 2p 15n 0 10p
 let outi = v(outi_p) - v(outi_n)
 meas tran rise_a when outi=0 td=8n rise=1
 meas tran rise_b when outi=0 td=8n rise=11

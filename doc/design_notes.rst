@@ -224,6 +224,8 @@ a fresh clone (extracted core) unless another run is named.
   from the operating point (tt). The drains settle in 3.3 ns by design, so the difference measured from 16 ns
   is mostly the ring's own settling from two different starts; a longer run would separate the two, and was
   not made.
+- Threshold table within 0.2% of each corner's law: 0.23% at ff_cold, missed by 0.03%. One law serves the
+  four corners, so its error is the spread of the corners' step ratios (section Model bench).
 - Tune common mode within 0.1 of the differential: 0.044 at tt, met. The band bench prints it and the drain
   start at tt only, to keep CI time; the tune converter's own runs gave 0.025 to 0.045 at the four corners
   (schematic, before the degeneration change).
@@ -287,8 +289,14 @@ antenna violations and the markers of the flow's KLayout DRC of the final GDS.
   edge's done logic in half a period, and the counters' saturation compare sat on their enable. The chains
   now hold the closed state inverted on reset flops, the falling chain is seen through one rising-edge flop
   (the toggle goes one div_clk cycle later), and each counter's full flag is set one edge ahead. Setup slack
-  is now +0.28 ns at the slow corner and hold slack +0.064 ns at the fast one (work tree run of the bench,
-  3.6 minutes, about 11 CPU-minutes with the flow's own threads).
+  was then +0.28 ns at the slow corner and hold slack +0.064 ns at the fast one (work tree run of the bench,
+  3.6 minutes, about 11 CPU-minutes with the flow's own threads). With the tables of the fitted bank law the
+  same flow gives +0.137 ns and +0.037 ns (work tree runs on 4 and on 8 threads, which agree).
+- **One routing thread under sign-off.** signoff sets OMP_NUM_THREADS=1, which nproc follows, so ORFS routed
+  on one thread and the flow took 11 minutes at the end of the CI run. The bench sets NUM_CORES to 8.
+- **Parallel make above the flow.** Once ``make test`` ran pytest beside the sign-off with ``-j2``, the flow's
+  make inherited the job server and failed ("No rule to make target ... 2_1_floorplan.sdc"). The bench drops
+  MAKEFLAGS, MFLAGS and MAKELEVEL from the flow's environment.
 
 - **First decision after the start-up run's end.** Seeing the falling chain through a rising flop sends the
   count toggle one div_clk cycle later. At ss_hot (div_clk near 116 MHz) this moved the first decision past
@@ -354,20 +362,36 @@ noise and the tails' noise near twice the oscillation frequency.
 Model bench
 -----------
 
-The model bench and the model's frequency law are built on their own branch and are not merged yet, so the
-three model rows stay pending. The law is f = f0 (1 + u (n - delta bits(n)))^-alpha (1 + k tune), five
-parameters a corner, fitted by least squares on relative error over the 16 zero-tune codes, with the tune gain
-fitted afterwards from tune points at code 8. Its runs on that branch (first-cut logic, extracted core) gave a
-worst model error of 0.41% (ss_cold), code final at 3.75 us at most and a calibrated centre within 2.17%, at
-7.5 CPU-minutes a corner. The failures met while building it:
+The model bench (``bench/model.py``) runs the whole analog circuit at the 16 codes with zero tune and at code
+8 with +-0.4 V of tune, fits the law f = f0 (1 + u (n - delta bits(n)))^-alpha (1 + k tune), five parameters a
+corner, by least squares on relative error, and runs jerboa_cal in cocotb against the fitted band with the
+32-cycle window. The code it ends on is then run on transistors at zero tune. ``scripts/bank_fit.py`` fits one
+law to the step ratios of all four corners, which ``scripts/thresholds.py`` turns into the RTL's tables (u =
+0.04706, alpha = 0.9787, delta = 0.1272). That common law misplaces a threshold by 0.23% at most (ff_cold),
+against the 0.2% design target, so the accuracy budget (half the largest landing step, one count, the table and
+the model's 0.5%) comes to 3.44% against the 4% limit.
+
+The model rows of a fresh-clone ``.ci/run`` of commit eee2f2f (extracted core, the tables above):
+
+========  ==========  ========  ===========  ==========
+Corner    Model err   Code      Code final   Centre err
+========  ==========  ========  ===========  ==========
+tt        0.30%       6         3.721 us     1.05%
+ss_hot    0.38%       1         3.771 us     1.26%
+ss_cold   0.41%       6         3.721 us     1.30%
+ff_cold   0.24%       13        3.721 us     0.45%
+========  ==========  ========  ===========  ==========
+
+Before the tables followed the fitted law, ss_cold landed on code 7 at 2.17% from the target (run on the
+model's branch with the first-cut logic). The failures met while building the bench:
 
 - **Plain bank law.** f0 (1 + n u)^-alpha missed the 0.5% design target (0.63% at tt). The period steps
   show each bit weighs about 0.1 unit less than its binary weight, as a fixed capacitance on each bit's drain
   node would. The delta term takes it to 0.24 to 0.41%. The tune term is then linear only, and about 1.7% off
   at +-0.4 V, since the tune curve is asymmetric (+7.0% and -10.5% at code 8, tt).
 - **Settling from the fixture's .ic.** The initial condition pulls the ring's common mode down, lifts vreg to
-  2.07 V and leaves the ring settling for about 15 ns. The bench kicks stage i with a 50 fC differential pulse
-  instead and is settled within 6 to 10 periods.
+  2.07 V and leaves the ring settling for about 15 ns. The fixture now kicks stage i with a 50 fC differential
+  pulse instead, and the ring is settled within 6 to 10 periods.
 - **Ten-period frequency windows.** The divider repeats a +-1 ps pattern every 16 ring periods, so 10-period
   windows scatter by 0.05 to 0.1%. Every window is 16 periods.
 - **Opening a bank switch.** The drain of an opened switch charges slowly against the ring's swing (bit 3
@@ -489,6 +513,23 @@ Benches
   counts"). bench/startup.py copies the compiled logic into the run folder and the deck names it relatively.
 - **Bank law in two places.** The function bench carried its own copy of Cu/C0 for the landing code. It now
   reads it from bench/thresholds.spice, written by the same generator as the RTL threshold table.
+- **Steady-state benches started from the .ic.** The function, band, quadrature and core benches started the
+  ring from an .ic imbalance and measured from 16 or 20 ns. They now start it with the model bench's 50 fC
+  kick and measure from 8 ns, in runs of 15 ns (18 ns where code 15 is tuned down, 25 ns for the drain-start
+  case). A scratch run at ss_cold, code 15, read 1.8479 to 1.8497 GHz over ten periods from any start between
+  4 and 18 ns. At tt the band moved by 0.06% (f0 3.0357 against 3.0376 GHz, f15 1.8506 against 1.8510), tune_up
+  read 6.94% against 7.04%, within the ten-period windows' scatter, and the function bench's swing and
+  current by 0.2% at most. The band bench at tt took 370 s against about 570 s alone.
+- **Start-up bench waiting for the logic.** Reset is now released at 5 ns (one clk_ref edge at 3 ns while it
+  is low), so enable comes at 78.6 ns instead of 110.6 ns, and the noise span moved with it. The run pauses
+  3 ns after the first decision with ngspice's ``stop when``/``resume``, instead of running to a fixed 368 ns
+  past the latest corner's decision. ss_hot read the same figures to four digits (swing 5.631 ns, count error
+  0.642) and tt 4.166 ns and 0.065.
+- **Start-up bench at a 20 ps largest step.** The start-up rows judge the start-up time and the first count
+  against the ring frequency of the same run, so the 0.5% that a 20 ps step takes off the frequency moves none
+  of them, while the band and model benches, which judge frequency, keep 10 ps. At tt the run took 9.7 minutes
+  against 13.4 and gave swing 4.164 ns, count 14 against 13.99 expected (2.239 GHz); at ss_hot 9.9 minutes
+  against 13.3, swing 5.628 ns, count 12 against 11.60 expected. The first step was right at both.
 - **Dummy pre-buffer load.** The Q pre-buffer's outputs had only a wire estimate where the I pre-buffer drives
   about 16 fF of divider input. It now drives four lvt gates like the divider's first clock pairs.
 
