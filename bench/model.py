@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from jerboa_iq import model
+from jerboa_iq import model, spice
 from jerboa_iq.calibration import CalibrationError, run_calibration
 from jerboa_iq.quadrature import MeasurementError
 from jerboa_iq.ring_frequency import WINDOW_PERIODS, NotSettled, read_ring, settled_frequency
@@ -39,8 +38,6 @@ LARGEST_TUNE_FALL = 0.15
 CHAINS = [[1, 3, 7, 15], [2, 6, 14], [10], [4, 5, 13], [12], [8, 9, 11]]
 SEGMENTS = 5
 SWITCH_RAMP_S = 100e-12
-
-FAILURE = re.compile(r"^\s*(Error|ERROR)|aborted|doAnalyses|timestep too small", re.MULTILINE)
 
 TITLE = "jerboa-iq model: whole analog circuit through chains of codes, each run started by the fixture's kick"
 
@@ -133,13 +130,10 @@ def simulate(run_folder, fixture, name, runs):
     """Settled frequency of every segment of every run in one ngspice process, in order."""
     deck = run_folder / f"{name}.sp"
     deck.write_text(deck_text(fixture, runs))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(log)
-    failure = FAILURE.search(log)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
-        raise BenchError(f"{deck.name}: {reason}; see {deck.with_suffix('.log')}")
+    try:
+        spice.run_ngspice(deck)
+    except spice.BenchError as error:
+        raise BenchError(str(error)) from None
 
     frequencies = []
     for run in runs:

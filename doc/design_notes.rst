@@ -206,27 +206,27 @@ stage i mirrored, and the ring links cross in the gap between the stages.
 Open design targets
 -------------------
 
-These are design targets of the plan, not rows of the specification. Figures come from the last ``.ci/run`` in
-a fresh clone (extracted core) unless another run is named.
+These are design targets of the plan, not rows of the specification. Figures come from the fresh-clone
+``.ci/run`` of commit 96c7748 (extracted core) unless another run is named.
 
-- Swing of 900 mVpp at every corner: met, 977.2 mVpp at ff_cold (landing code 13) and 1109.6 at tt; missed at
+- Swing of 900 mVpp at every corner: met, 978.4 mVpp at ff_cold (landing code 13) and 1109.8 at tt; missed at
   one crossing (843 mVpp, below).
-- Tuning of 6% each way: met at every corner, tune_up 7.04% at tt and tune_down 6.53% at ff_cold; tune_down is
+- Tuning of 6% each way: met at every corner, tune_up 6.94% at tt and tune_down 6.59% at ff_cold; tune_down is
   5.04% at ff, 3.6 V, -40 C, high passives (below). Both rows hold their 5% limit everywhere.
 - Regulator rejection of -36 dB at every corner: -35.4 dB at ss_hot (-38.7 at tt, -42.4 at ff_cold), missed.
   The gain margin is 21.3 dB or more. With the drawn core's pushing the spur is -26.8 dBc at worst (section
   Supply spur and phase noise).
-- Rail movement at enable of 20 mV: 18.5 mV at ss_cold and 19.7 at ss_hot, but 22.2 mV at tt and 24.7 at
-  ff_cold, missed. The rail's average moves by at most 0.14 mV and its steady ripple is 7.5 to 14.0 mVpp, so
+- Rail movement at enable of 20 mV: 18.6 mV at ss_cold and 19.6 at ss_hot, but 22.2 mV at tt and 24.8 at
+  ff_cold, missed. The rail's average moves by at most 0.05 mV and its steady ripple is 7.6 to 14.0 mVpp, so
   there is no lasting step; the excursion comes in the first nanoseconds while the ring's swing grows, and we
   have not separated it further.
-- Drain start within 0.1%: code 0 runs 0.65% slower when its drains start at 0 V from code 15 at 2 ns than
-  from the operating point (tt). The drains settle in 3.3 ns by design, so the difference measured from 16 ns
-  is mostly the ring's own settling from two different starts; a longer run would separate the two, and was
-  not made.
+- Drain start within 0.1%: code 0 runs 0.54% slower when its drains start at 0 V from code 15 at 2 ns (measured
+  from 16 ns) than from the operating point (measured from 8 ns, tt). The drains settle in 3.3 ns by design,
+  so the difference is mostly the ring's own settling from two different starts; a longer run would separate
+  the two, and was not made.
 - Threshold table within 0.2% of each corner's law: 0.23% at ff_cold, missed by 0.03%. One law serves the
   four corners, so its error is the spread of the corners' step ratios (section Model bench).
-- Tune common mode within 0.1 of the differential: 0.044 at tt, met. The band bench prints it and the drain
+- Tune common mode within 0.1 of the differential: 0.043 at tt, met. The band bench prints it and the drain
   start at tt only, to keep CI time; the tune converter's own runs gave 0.025 to 0.045 at the four corners
   (schematic, before the degeneration change).
 
@@ -304,6 +304,7 @@ antenna violations and the markers of the flow's KLayout DRC of the final GDS.
   start-up run made no decision and printed no figures. A scratch Icarus testbench (not committed) with
   div_clk at 116 MHz put the decision at 360 ns before the timing change and 385 ns after it. The bench now
   runs to 400 ns, and its ss_hot run (work tree) gave swing 5.63 ns, count error 0.64 and the first step right.
+  It now pauses 3 ns after the first decision instead (section Benches).
 - **Late divider start.** The same scratch testbench showed that when div_clk starts 35 ns or more after
   enable, the div_clk side has not seen the window closed before it opens, so the first window takes count 0
   and sets cal_fail, while a start 25 ns or less after enable is counted correctly. The RTL before the timing
@@ -371,7 +372,7 @@ law to the step ratios of all four corners, which ``scripts/thresholds.py`` turn
 against the 0.2% design target, so the accuracy budget (half the largest landing step, one count, the table and
 the model's 0.5%) comes to 3.44% against the 4% limit.
 
-The model rows of a fresh-clone ``.ci/run`` of commit eee2f2f (extracted core, the tables above):
+The model rows of the fresh-clone ``.ci/run`` of commit 96c7748 (extracted core, the tables above):
 
 ========  ==========  ========  ===========  ==========
 Corner    Model err   Code      Code final   Centre err
@@ -499,8 +500,9 @@ Benches
 - **Start-up noise only around enable.** The start-up bench's seeded noise sources made a breakpoint every
   10 ps for all 368 ns, although the ring is stopped before enable and at full swing soon after it.
   bench/startup.py now writes the samples (numpy, fixed seeds) as PWL sources from 95 to 140 ns, around enable
-  at 110 ns, with the same density as before, and fails if enable falls outside that span. At tt on the extracted core the bench took 15.6 minutes with it
-  (``signoff sim``, before the tail fingers were widened), where the old bench had not finished in 24.
+  at 110 ns, with the same density as before, and fails if enable falls outside that span. At tt on the
+  extracted core the bench took 15.6 minutes with it (``signoff sim``, before the tail fingers were widened),
+  where the old bench had not finished in 24. The span has since moved with enable (63 to 108 ns).
 - **Co-simulation in one analysis only.** Icarus behind d_cosim can run once in an ngspice process, so a
   .noise analysis before the transient leaves the logic dead ("This VVP simulation has already run").
   The start-up bench is a command that runs the noise deck and the transient deck as two ngspice runs.
@@ -536,17 +538,18 @@ Benches
 Bench run times
 ---------------
 
-Two ``.ci/run`` in fresh clones took 16 and 24 minutes on this machine's 8 cores and printed the same
-figures. Both configurations run side by side, one thread a run, with the core extracted. A corner took about
-15 minutes of start-up bench (368 ns of the whole IP with the logic), 5 to 8 minutes of band (7 runs of 25 ns,
-11 at tt), 2.5 minutes of function (3 runs), 25 s of ldo_loop and 1 minute of ldo_startup, and a quadrature
-sample 47 to 61 s (16 at tt). The core bench took 2 minutes a corner. The first cut's schematic figures were
-18 s a 40 ns band run and 440 s for the start-up bench at tt.
+The fresh-clone ``.ci/run`` of commit 96c7748 took 26.6 minutes (1594 s) on this machine's 8 cores: 1422 s of
+jerboa_iq's rows, 140 s of its planted faults, and set-up and pytest around them, with the vco_core configuration
+beside it. Both configurations run side by side, one thread an ngspice run, with the core extracted. Beside the
+other runs a corner took about 17 minutes of start-up bench (its first decision at 328.6 ns at every corner), 6 to
+9 minutes of model bench (four ngspice processes), 3.7 to 6.5 minutes of band (7 runs, 11 at tt), 2 to 4 minutes
+of function, 1.6 minutes of spur (four processes), 1 minute of ldo_loop and 1.7 of ldo_startup. A quadrature
+sample took 34 to 82 s (16 at tt), phase_noise 3.9 minutes, logic 65 s and the flow 4.6 minutes on eight threads.
+Runs alone in a work tree: start-up 9.7 minutes at tt, model 3.1 minutes at tt (8.2 CPU-minutes), band 6.2 minutes
+at tt, function 72 s, spur 66 s at ss_cold, the flow 5.3 minutes beside two start-up runs.
 
-The benches added for the model figures and the logic took, each run alone in a work tree: spur 93 to 103 s
-a corner (2 ngspice processes, about 2.5 CPU-minutes), phase_noise 4 minutes 40 s at tt (up to 3 processes,
-9.6 CPU-minutes), logic 41 to 52 s, and flow 3.6 minutes (about 11 CPU-minutes with the flow's own threads).
-The start-up bench at tt took 857 s after the 9-bit count, and 14.3 minutes at tt and 14.0 at ss_hot once it
-runs to 400 ns. A scratch run of it with a 20 ps largest step and
-reset released at 16 ns took 736 s and read the ring 0.5% lower (2.239 against 2.250 GHz), with swing_ns 4.16
-and count_error 0.006. It was not adopted, since it saves only 14%.
+The run before these changes (commit f8babc7, no model bench) took 36 minutes: the start-up bench ran to 400
+ns at a 10 ps step and took 22 minutes a corner beside the other runs, the steady-state benches ran 25 to 30 ns
+from an .ic, and the flow routed on one thread for 11 minutes at the end. The first fresh-clone run with the
+model bench (commit eee2f2f) stopped at the flow ("No rule to make target", section Logic flow) after 32
+minutes, with the start-up bench at 23 minutes a corner beside the four model benches' 16 processes.

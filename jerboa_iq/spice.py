@@ -31,8 +31,9 @@ def write_deck(run_folder, template, name, parameters=None, tokens=None):
     return deck
 
 
-def run_deck(deck, expected):
-    """Figures that the deck echoed; a failed run or a missing figure raises BenchError."""
+def run_ngspice(deck):
+    """ngspice on a deck in its own folder; returns the log, kept beside the deck. A failed run raises BenchError."""
+    deck = Path(deck)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     log = result.stdout + result.stderr
     deck.with_suffix(".log").write_text(log)
@@ -40,6 +41,12 @@ def run_deck(deck, expected):
     if result.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
         raise BenchError(f"{deck.stem}: {reason}; see {deck.with_suffix('.log')}")
+    return log
+
+
+def run_deck(deck, expected):
+    """Figures that the deck echoed; a failed run or a missing figure raises BenchError."""
+    log = run_ngspice(deck)
     try:
         return read_figures(log, expected)
     except BenchError as error:
