@@ -548,6 +548,11 @@ sample took 34 to 82 s (16 at tt), phase_noise 3.9 minutes, logic 65 s and the f
 Runs alone in a work tree: start-up 9.7 minutes at tt, model 3.1 minutes at tt (8.2 CPU-minutes), band 6.2 minutes
 at tt, function 72 s, spur 66 s at ss_cold, the flow 5.3 minutes beside two start-up runs.
 
+The next fresh-clone run, of commit 969eeda (the same benches, the datasheet and one refactor of the model
+bench), took 32.8 minutes (1969 s, 1777 s of rows): every run was about 20% slower than in the run of 96c7748,
+with the start-up bench at 20 to 23 minutes a corner, so the 30-minute aim holds with no margin for that spread
+of the machine's speed.
+
 The run before these changes (commit f8babc7, no model bench) took 36 minutes: the start-up bench ran to 400
 ns at a 10 ps step and took 22 minutes a corner beside the other runs, the steady-state benches ran 25 to 30 ns
 from an .ic, and the flow routed on one thread for 11 minutes at the end. The first fresh-clone run with the

@@ -162,5 +162,6 @@ make datasheet RUN_NAME='...'  # table and curves of doc/datasheet.rst from buil
 Both commands make a virtual environment in `build/venv` with the packages of `requirements.txt`, and
 `make test` draws the core first; `.ci/run` installs make, patch and python3-venv where they are missing and runs
 `make test`. The two configurations run side by side, and pytest beside them. The `.ci/run` of commit 96c7748 in a fresh
-clone took 26.6 minutes on this machine's 8 cores, with the start-up bench (about 17 minutes a corner beside the
-other runs) as its longest run.
+clone took 26.6 minutes on this machine's 8 cores, and that of commit 969eeda, with the same benches, 32.8
+minutes, since every run was about 20% slower that time. The start-up bench (17 to 23 minutes a corner beside
+the other runs) is the longest run.
