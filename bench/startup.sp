@@ -50,7 +50,7 @@ save v(outi_p) v(outi_n) v(outq_p) v(outq_n) v(xdut.osc_en) v(xdut.code2) v(xdut
 * The first decision comes between 320 and 360 ns with the corner, so the run pauses there and goes on for
 * 3 ns to read the count.
 * A 20 ps largest step reads the ring about 0.5% slow. The rows here judge the start-up time and the first count
-* against the frequency of the same run, which that does not move, and it saves 14% of the run.
+* against the frequency of the same run, which that does not move, and it saves about a quarter of the run.
 stop when v(xdut.code2) > 0.8 when time > 150n
 tran 2p 420n 0 20p
 let decision_seen = time[length(time) - 1]

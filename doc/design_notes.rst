@@ -550,8 +550,8 @@ at tt, function 72 s, spur 66 s at ss_cold, the flow 5.3 minutes beside two star
 
 The next fresh-clone run, of commit 969eeda (the same benches, the datasheet and one refactor of the model
 bench), took 32.8 minutes (1969 s, 1777 s of rows): every run was about 20% slower than in the run of 96c7748,
-with the start-up bench at 20 to 23 minutes a corner, so the 30-minute aim holds with no margin for that spread
-of the machine's speed.
+with the start-up bench at 20 to 23 minutes a corner. The run of f760e38 took about 31 minutes, so with that
+spread of the machine's speed the 30-minute aim is missed in two of three runs.
 
 The run before these changes (commit f8babc7, no model bench) took 36 minutes: the start-up bench ran to 400
 ns at a 10 ps step and took 22 minutes a corner beside the other runs, the steady-state benches ran 25 to 30 ns
