@@ -1,4 +1,5 @@
 """Logic bench: the cocotb checks of jerboa_cal in bench/logic_cocotb.py and the Icarus reset test."""
+import json
 import os
 import re
 import subprocess
@@ -35,12 +36,28 @@ def failed_checks(results):
 
 
 def cocotb_checks(folder):
+    first_step = folder / "first_step.json"
+    first_step.unlink(missing_ok=True)
     try:
         runner = build(folder)
-        run_test(runner, folder, "logic_cocotb", log_name="logic_cocotb.log")
+        run_test(runner, folder, "logic_cocotb", log_name="logic_cocotb.log",
+                 extra_env={"JERBOA_FIRST_STEP_RESULT": str(first_step)})
     except CalibrationError as error:
         raise BenchError(str(error)) from error
-    return failed_checks(folder / "logic_cocotb.xml")
+    return failed_checks(folder / "logic_cocotb.xml"), first_step_wrong(first_step)
+
+
+def first_step_wrong(result):
+    """Wrong first steps over the corners and phases of first_step_at_every_phase: (wrong, trials)."""
+    try:
+        record = json.loads(Path(result).read_text())
+        phases = int(record["phases"])
+        wrong = {corner: int(count) for corner, count in record["wrong"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise BenchError(f"no usable first-step result in {result}: {error}") from error
+    if phases < 1 or not wrong or any(not 0 <= count <= phases for count in wrong.values()):
+        raise BenchError(f"first-step result out of range in {result}: {record}")
+    return sum(wrong.values()), phases * len(wrong)
 
 
 def reset_test(folder, seed):
@@ -66,7 +83,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        total, failed = cocotb_checks(folder)
+        (total, failed), (wrong, trials) = cocotb_checks(folder)
         unknown = sum(reset_test(folder, seed) for seed in RESET_SEEDS)
     except BenchError as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -77,6 +94,8 @@ def main():
     print(f"checks = {total}")
     print(f"failures = {len(failed)}")
     print(f"unknown_outputs = {unknown}")
+    print(f"first_step_trials = {trials}")
+    print(f"first_step_wrong = {wrong}")
     return 0
 
 

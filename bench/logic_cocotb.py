@@ -1,5 +1,7 @@
 """cocotb checks of jerboa_cal around the bank law of its own threshold table, run by bench/logic.py."""
+import json
 import math
+import os
 import random
 import sys
 from pathlib import Path
@@ -355,6 +357,55 @@ async def div_clk_stall(dut, case):
     for index, ((trial, count), (edges, _)) in enumerate(zip(result["steps"], bench.windows)):
         check.expect(count == 0 or abs(count - edges) <= 1,
                      f"{case}: step {index} took count {count} at code {trial}, its own window held {edges} edges")
+    check.finish()
+
+
+# FIRST STEP AGAINST THE DIVIDER'S PHASE
+# Code-8 frequencies of the sign-off corners on transistors: f_code8_ghz of the model bench (whole analog circuit,
+# extracted core, zero tune) in a signoff sim of that bench at the four corners on commit 3ba596e.
+CODE8_HZ = {"tt": 2.250082e9, "ss_hot": 1.862647e9, "ss_cold": 2.289218e9, "ff_cold": 2.780006e9}
+PHASES = 32
+
+
+async def first_decision(dut, release_ns, timeout_us=2.0):
+    """Count and kept bit of the first search step."""
+    while True:
+        await RisingEdge(dut.clk_ref)
+        if get_sim_time("ns") - release_ns > timeout_us * 1000:
+            raise AssertionError(f"no first decision within {timeout_us} us of reset release")
+        await ReadOnly()
+        code = value(dut.code, "code")
+        if code != 8:
+            return value(dut.count, "count"), code >> 3
+
+
+@cocotb.test()
+async def first_step_at_every_phase(dut):
+    """4-cycle window at each corner's code-8 frequency, with the divider's start stepped over a whole div_clk
+    period against clk_ref. The first step must follow the frequency against the code-8 threshold at every
+    phase. The wrong steps of each corner go to the file named by JERBOA_FIRST_STEP_RESULT."""
+    bench = Bench(dut, 900)
+    check = Check(dut)
+    threshold = thresholds.threshold(8, thresholds.target_count(*WINDOWS[1]), UNIT_RATIO, ALPHA)
+    wrong = {}
+    for corner, hertz in CODE8_HZ.items():
+        should_keep = expected_count(hertz, 1) >= threshold
+        wrong[corner] = 0
+        counts = set()
+        for index in range(PHASES):
+            bench.ring.start_phase = index / PHASES
+            release_ns = await bench.restart(fixed([hertz] * 16), 1)
+            count, kept = await first_decision(dut, release_ns)
+            counts.add(count)
+            if kept != should_keep:
+                wrong[corner] += 1
+        dut._log.info(f"{corner}: {hertz / 1e9:.4f} GHz, {expected_count(hertz, 1):.2f} counts against threshold "
+                      f"{threshold:.3f}, counts {sorted(counts)}, {wrong[corner]} of {PHASES} first steps wrong")
+        check.expect(wrong[corner] == 0, f"{corner}: first step wrong at {wrong[corner]} of {PHASES} phases")
+    bench.ring.start_phase = None
+
+    with open(os.environ["JERBOA_FIRST_STEP_RESULT"], "w") as output:
+        json.dump({"phases": PHASES, "wrong": wrong}, output)
     check.finish()
 
 

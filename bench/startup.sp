@@ -22,8 +22,9 @@ vreset rst_n_source 0 pwl(0 0 5n 0 6n {vdig})
 rreset rst_n_source rst_n 50
 vwindow win_short 0 {vdig}
 
-* THRESHOLD OF CODE 8, AS A NODE FOR THE MEASURES
+* THRESHOLD OF CODE 8 AND EDGES COUNTED, AS NODES FOR THE MEASURES
 vthreshold threshold 0 {short_threshold_8}
+vedges window_edges 0 {short_window_edges}
 
 xdut vdd3v3 vdig 0 vref ibias tune_p tune_n clk_ref rst_n win_short outi_p outi_n outq_p outq_n
 + cal_done cal_fail count0 count1 count2 count3 count4 count5 count6 count7 count8 jerboa_iq
@@ -46,7 +47,7 @@ set num_threads=1
 * TRANSIENT
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) v(xdut.osc_en) v(xdut.code2) v(xdut.code3)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8)
-+ v(xdut.xanalog.vreg) v(xdut.xanalog.xrail.nbias) v(vdig) v(threshold) v(xdut.div_clk)
++ v(xdut.xanalog.vreg) v(xdut.xanalog.xrail.nbias) v(vdig) v(threshold) v(window_edges) v(xdut.div_clk)
 * The first decision comes between 320 and 360 ns with the corner, so the run pauses there and goes on for
 * 3 ns to read the count.
 * A 20 ps largest step reads the ring about 0.5% slow. The rows here judge the start-up time and the first count
@@ -63,6 +64,7 @@ let outq = v(outq_p) - v(outq_n)
 
 meas tran logic_rail find v(vdig) at=1n
 meas tran code8_threshold find v(threshold) at=1n
+meas tran edges_counted find v(window_edges) at=1n
 let half_logic = logic_rail / 2
 meas tran t_enable when v(xdut.osc_en)=$&half_logic rise=1
 meas tran t_decision when v(xdut.code2)=$&half_logic rise=1
@@ -102,7 +104,7 @@ let window_from = t_enable + 50n
 meas tran t_first when outi=0 rise=1 td=$&window_from
 meas tran t_last when outi=0 rise=181 td=$&window_from
 let ring_freq = 180 / (t_last - t_first)
-let expected_count = ring_freq * 100n / 16
+let expected_count = edges_counted * ring_freq * 100n / 16
 
 * FIRST COUNT AND DECISION
 let read_at = t_decision + 2n
@@ -122,8 +124,7 @@ let first_count = (bit0 gt half_logic) + 2 * (bit1 gt half_logic) + 4 * (bit2 gt
 let count_err = abs(first_count - expected_count)
 let kept = kept_bit gt half_logic
 let should_keep = expected_count gt code8_threshold
-let either_way = abs(expected_count - code8_threshold) le 1
-let step_right = (kept eq should_keep) or either_way
+let step_right = kept eq should_keep
 echo count_error = $&count_err
 echo first_step_right = $&step_right
 echo first_count = $&first_count

@@ -13,13 +13,15 @@ class Ring:
     frequency(code, time_ps) gives the ring frequency in Hz; 0 stops the divider where it is. The divider's
     phase is continuous: the rate follows a code change at once, and a time-dependent frequency is read again
     at every clk_ref edge. Edge times are kept exact and only rounded to the simulator's picosecond when
-    scheduled, so the resolution adds no drift. After enable the first edge comes at a random phase.
+    scheduled, so the resolution adds no drift. After enable the first edge comes at a random phase, or at
+    start_phase (a share of a div_clk cycle) where a bench sets it.
     """
 
     def __init__(self, dut, frequency, rng):
         self.dut = dut
         self.frequency = frequency
         self.rng = rng
+        self.start_phase = None
         self.edges = 0
         self.rising = 0
 
@@ -45,7 +47,7 @@ class Ring:
                 continue
 
             # phase in div_clk cycles; an edge falls on every half cycle
-            phase = -self.rng.uniform(0.0, 1.0)
+            phase = -(self.rng.uniform(0.0, 1.0) if self.start_phase is None else self.start_phase)
             phase_time = float(get_sim_time("ps"))
             while self.running():
                 rate = self.rate(phase_time)

@@ -65,5 +65,17 @@ def test_unusable_results_fail(name):
         logic_bench.failed_checks(CASES / name)
 
 
+def test_first_step_results():
+    assert logic_bench.first_step_wrong(CASES / "first_step_right.json") == (0, 128)
+    assert logic_bench.first_step_wrong(CASES / "first_step_wrong.json") == (12, 128)
+
+
+@pytest.mark.parametrize("name", ["first_step_truncated.json", "first_step_out_of_range.json",
+                                  "first_step_empty.json", "missing.json"])
+def test_unusable_first_step_results_fail(name):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.first_step_wrong(CASES / name)
+
+
 def test_reset_test_runs_clean(tmp_path):
     assert logic_bench.reset_test(tmp_path, 1) == 0
