@@ -262,8 +262,8 @@ async def decision_at_every_trial_code(dut, win_short):
 # BANDS THAT CANNOT REACH THE TARGET AND A WRONG div_clk
 # The 4-cycle window's allowance is wider by its coarser count, so its bands lie further out.
 FAILING_BANDS = {
-    "too_slow": ({0: lambda: bank(TARGET_HZ * 0.94), 1: lambda: bank(TARGET_HZ * 0.75)}, 0),
-    "too_fast": ({0: lambda: bank(f0_for(15) * 1.06), 1: lambda: bank(f0_for(15) * 1.25)}, 15),
+    "too_slow": ({0: lambda: bank(TARGET_HZ * 0.94), 1: lambda: bank(TARGET_HZ * 0.84)}, 0),
+    "too_fast": ({0: lambda: bank(f0_for(15) * 1.06), 1: lambda: bank(f0_for(15) * 1.16)}, 15),
     "eighth_of_target": ({0: lambda: bank(TARGET_HZ / 8), 1: lambda: bank(TARGET_HZ / 8)}, 0),
     "twice_the_band": ({0: lambda: bank(2 * f0_for(7.5)), 1: lambda: bank(2 * f0_for(7.5))}, 15),
     "div_clk_too_slow": ({0: lambda: [0.8e9] * 16, 1: lambda: [0.8e9] * 16}, 0),

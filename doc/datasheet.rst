@@ -85,7 +85,7 @@ Pins
    * - cal_done, cal_fail, count[8:0]
      - output
      - vdig CMOS
-     - count is the last window's result; the 32-cycle window counts both div_clk edges
+     - count is the last window's result, both div_clk edges counted
 
 The reset rule is there because the regulator may take up to 10 us to settle, and a search run on a rail that
 is still low would land high without any sign of failure.
@@ -165,8 +165,8 @@ When rst_n is released, it passes through a two-flop synchroniser on clk_ref. je
 and tune_hold, sets code 8 and waits two reference cycles while the ring starts and the div_clk side leaves
 reset. Four search steps follow, MSB first:
 
-- div_clk is counted over a window of 32 reference cycles on both edges (target 244.0), or of 4 cycles on
-  rising edges when win_short was high at reset release (target 15.25).
+- Both edges of div_clk are counted over a window of 32 reference cycles (target 244.0), or of 4 cycles when
+  win_short was high at reset release (target 30.5).
 - The count returns to the reference domain through a toggle handshake. A count that has not returned within
   8 reference cycles of the window's end is taken as 0.
 - The trial bit, which adds capacitance, is kept while the count reaches the trial code's threshold, the
@@ -180,8 +180,16 @@ the 4-cycle window).
 By design the sequence takes 2 + 2 + 4 × (32 + 4) + 1 = 149 reference cycles (3.7 us) with the 32-cycle
 window, give or take a cycle on when each count returns. The same count gives about 37 cycles (0.9 us) with the
 4-cycle window, which no bench of the run measures to the end. The 32-cycle window is the one that calibrates.
-The 4-cycle window resolves 6.6% a count, more than a bank step, so it serves start-up and test, and the
+The 4-cycle window resolves 3.3% (80 MHz) a count, about a bank step, so it serves start-up and test, and the
 start-up rows judge its first count.
+
+The count at code 8 takes one of two values with the phase of the divided ring against clk_ref when the window
+opens, and that phase is random from one start-up to the next. With code 8 between 2.32 and 2.40 GHz, around
+its threshold of 2.388 GHz, the first step of the 4-cycle window depends on that phase. Outside that span it is
+right at every phase. The logic bench runs the 4-cycle window at 32 phases across a div_clk period against
+each corner's code-8 frequency from a model-bench run of the schematic with the extracted core (2.250 GHz at tt,
+1.863 at ss_hot, 2.289 at ss_cold and 2.780 at ff_cold), and in the |run| every first step was right. ss_cold
+is the closest, 1.3% below the span.
 
 The model bench runs jerboa_cal in cocotb against the model fitted to the transistor runs of each corner, with
 the 32-cycle window. The table gives, at each corner, the time from reset release to the final code, that code,

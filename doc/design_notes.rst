@@ -245,13 +245,17 @@ table with the logic bench cases that show them. The repairs:
 - The divider side records the step at each window opening, and the reference side takes a count only when
   that step matches its own. The window chains leave reset as if a window were open.
 - win_short is sampled once, in the cycle after reset release.
-- The 32-cycle window counts both div_clk edges, with a window synchroniser and an 8-bit counter on each
-  edge, summed to a 9-bit count (target 244.0). The 4-cycle window still counts rising edges.
+- Both windows count both div_clk edges, with a window synchroniser and an 8-bit counter on each edge,
+  summed to a 9-bit count (targets 244.0 and 30.5).
 
-The logic bench (``bench/logic.py``) runs 52 cocotb checks in Icarus against a ring that follows the table's
+The logic bench (``bench/logic.py``) runs 53 cocotb checks in Icarus against a ring that follows the table's
 bank law, with a continuous divider phase and a seeded random start. It covers targets across the band in
 both windows, an exact-count decision at every trial code, bands that cannot reach the target, no div_clk,
-div_clk too slow, too fast and stalling, win_short toggling during a search, and reset in every state. The
+div_clk too slow, too fast and stalling, win_short toggling during a search, and reset in every state. Its
+``first_step_at_every_phase`` case runs the 4-cycle window against each corner's code-8 frequency from a
+model-bench run (schematic with the extracted core) with the divider's start stepped over 32 phases of a
+div_clk period, and the bench prints the wrong first steps as ``first_step_wrong`` (row first_step_phases,
+0 allowed). The
 Icarus reset test (``bench/logic_reset_tb.sv``) counts X or Z on any output after the first reset, over
 seeded reset and win_short sequences with div_clk absent, running, stalling and free-running. It checks only
 the outputs: a mutation that left an internal step tag unreset gave no unknown output, since Icarus treats X
@@ -265,6 +269,20 @@ u = 0.05, alpha = 1, f(0) of 2.45 to 3.0 GHz, RTL only), and 0.90 us with the 4-
 - **Partial first window.** The first ring model slept through the next reset in a long half-period timer and
   kept the old code's rate for half a period. The ring is now a phase accumulator that wakes on code and
   osc_en changes and on every clk_ref edge.
+- **First step at the divider's phase.** The 4-cycle window counted rising edges only, so a count was 6.6% of
+  frequency, more than the 4.0% between code 8 at ss_cold (2.289 GHz, 14.31 counts) and its threshold
+  (14.925). The count came out 14 or 15 with the phase of the divided ring against clk_ref when the window
+  opened, which follows the ring's start from noise. The start-up deck took a step as right whenever the
+  expected count lay within one count of the threshold, and it runs one noise seed, so one phase, a corner. It
+  now judges the step against the simulated frequency alone. Its ss_cold run on that logic counted 14 against
+  14.24 expected and dropped bit 3, which is right at that phase (``signoff sim`` of startup, work tree). The
+  logic bench's ``first_step_at_every_phase`` found 10 of 32 first steps wrong at ss_cold and 2 of 32 at tt on
+  the same logic. The 4-cycle window now counts both edges like the 32-cycle one (target 30.5, 3.3% a
+  count), with its tables from the generator, so code 8 at ss_cold gives 28 or 29 counts against a keeping
+  count of 30. The case then finds no wrong step in 128, the ss_cold start-up run counts 29 against 28.48
+  (error 0.52) and drops bit 3, and the flow gives 0 violations, setup slack +0.218 ns and hold slack
+  +0.040 ns (work tree runs). A code 8 between 2.32 and 2.40 GHz can still take either first step, and
+  ss_cold is 1.3% below that span.
 - **Multiplier for the implied frequency.** Carrying the last count by the step with a multiplier took the
   logic from 420 to 739 generic cells. Generated bound tables replaced it.
 
@@ -291,7 +309,8 @@ antenna violations and the markers of the flow's KLayout DRC of the final GDS.
   (the toggle goes one div_clk cycle later), and each counter's full flag is set one edge ahead. Setup slack
   was then +0.28 ns at the slow corner and hold slack +0.064 ns at the fast one (work tree run of the bench,
   3.6 minutes, about 11 CPU-minutes with the flow's own threads). With the tables of the fitted bank law the
-  same flow gives +0.137 ns and +0.037 ns (work tree runs on 4 and on 8 threads, which agree).
+  same flow gave +0.137 ns and +0.037 ns (work tree runs on 4 and on 8 threads, which agree), and with both
+  edges counted in the 4-cycle window +0.218 ns and +0.040 ns (work tree run).
 - **One routing thread under sign-off.** signoff sets OMP_NUM_THREADS=1, which nproc follows, so ORFS routed
   on one thread and the flow took 11 minutes at the end of the CI run. The bench sets NUM_CORES to 8.
 - **Parallel make above the flow.** Once ``make test`` ran pytest beside the sign-off with ``-j2``, the flow's

@@ -287,7 +287,7 @@ Review of the calibration logic
 
 The first-cut RTL was swept in cocotb against a behavioural ring on the bank law of its own table, with the
 expectations of that RTL (rising edges only, target 122 counts). Each failing case below is what the logic
-bench showed on it.
+bench showed on it, and L6 on the repaired RTL.
 
 .. list-table::
    :header-rows: 1
@@ -342,7 +342,13 @@ bench showed on it.
      - With rising edges only, a count of the 32-cycle window is 0.82%. A target 0.6% from the midpoint of
        codes 0 and 1, on code 1's side, ended on code 0 in 2 of 12 seeded searches.
      - Both div_clk edges are counted in the 32-cycle window, each edge through its own window synchroniser so
-       the two counts are offset by half a period (9-bit count, target 244.0, 0.41% a count). The 4-cycle
-       window counts rising edges (target 15.25).
+       the two counts are offset by half a period (9-bit count, target 244.0, 0.41% a count).
      - ``nearest_code_within_one_count``; counts within one of 2 f/16 x 800 ns at every step of
        ``target_in_band`` and ``target_sweep``; planted fault ``logic_fall_chain_on_rising_edge``.
+   * - L6
+     - high
+     - 4-cycle window on rising edges: at ss_cold's code 8 (14.31 counts, threshold 14.925) the first step
+       kept bit 3 at 10 of 32 divider phases.
+     - Both edges counted (target 30.5).
+     - ``first_step_phases``; ``startup_direction`` without allowance; fault
+       ``logic_short_window_rising_doubled``.

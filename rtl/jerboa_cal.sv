@@ -19,9 +19,9 @@ module jerboa_cal (
   localparam int SettleCycles  = 2;
   localparam int TimeoutCycles = 8;
   localparam logic [8:0] LongCountMax  = 9'd450;  // 4.5 GHz over 32 cycles, both edges
-  localparam logic [8:0] ShortCountMax = 9'd28;   // 4.5 GHz over 4 cycles, rising edges
+  localparam logic [8:0] ShortCountMax = 9'd56;   // 4.5 GHz over 4 cycles, both edges
   localparam logic [8:0] LongCountMin  = 9'd122;  // half the target
-  localparam logic [8:0] ShortCountMin = 9'd8;
+  localparam logic [8:0] ShortCountMin = 9'd16;
 
   `include "jerboa_cal_thresholds.svh"
 
@@ -157,7 +157,7 @@ module jerboa_cal (
   logic [8:0] last_low, last_high;
   logic       keep;
 
-  assign window_count = short_window ? {1'b0, count_rise} : {1'b0, count_rise} + {1'b0, count_fall};
+  assign window_count = {1'b0, count_rise} + {1'b0, count_fall};
   assign keep_count   = short_window ? short_keep_count(code) : long_keep_count(code);
   assign count_max    = short_window ? ShortCountMax : LongCountMax;
   assign count_min    = short_window ? ShortCountMin : LongCountMin;

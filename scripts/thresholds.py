@@ -15,9 +15,12 @@ TARGET_HZ = 2.44e9
 DIVIDE = 16
 ALLOWANCE = 0.04
 
-# The 32-cycle window counts both div_clk edges; the 4-cycle window counts rising edges, as the start-up row
-# judges that count.
-WINDOWS = {"long": (32, 2), "short": (4, 1)}
+# Both windows count both div_clk edges: (reference cycles, edges a div_clk cycle).
+WINDOWS = {"long": (32, 2), "short": (4, 2)}
+
+# A count of the 4-cycle window (3.3%) is as coarse as a bank step, so a right search can end a code off and its
+# last count adds one more: that window's last count is allowed two counts more.
+EXTRA_COUNTS = {"long": 0, "short": 2}
 
 # Bank law of the model bench, fitted over the four corners by scripts/bank_fit.py
 BANK_LAW = tomllib.loads((Path(__file__).resolve().parent / "bank_law.toml").read_text())
@@ -50,14 +53,13 @@ def keep_counts(target, unit_ratio, alpha, bit_deficit=BIT_DEFICIT):
     return {code: math.floor(threshold(code, target, unit_ratio, alpha, bit_deficit)) + 1 for code in range(1, 16)}
 
 
-def last_count_bounds(target, edges, ratio):
-    """Least and greatest last count whose frequency carried to the final code is within the allowance.
+def last_count_bounds(target, extra_counts, ratio):
+    """Least and greatest last count whose frequency carried to the final code is within the allowance and
+    extra_counts.
 
-    ratio is f(final)/f(last trial): 1 when the last trial bit was kept, f(t-1)/f(t) when it was dropped. The
-    4-cycle window's count is coarser than a bank step, so a right search can end a code off and its last
-    count adds one more: its allowance is wider by two counts.
+    ratio is f(final)/f(last trial): 1 when the last trial bit was kept, f(t-1)/f(t) when it was dropped.
     """
-    slack = ALLOWANCE * target + (2 if edges == 1 else 0)
+    slack = ALLOWANCE * target + extra_counts
     return math.ceil((target - slack) / ratio), math.floor((target + slack) / ratio)
 
 
@@ -85,11 +87,11 @@ def main():
             f"// Bank law of scripts/bank_law.toml: Cu/C0 = {args.unit_ratio}, alpha = {args.alpha}, bit deficit "
             f"{args.bit_deficit}; targets {targets['long']} and {targets['short']} counts, allowance {ALLOWANCE}.",
             ""]
-    for name, (_, edges) in WINDOWS.items():
+    for name, extra_counts in EXTRA_COUNTS.items():
         target = targets[name]
         ratios = {code: step_ratio(code, args.unit_ratio, args.alpha, args.bit_deficit) for code in range(1, 16)}
-        dropped = {code: last_count_bounds(target, edges, ratio) for code, ratio in ratios.items()}
-        kept_low, kept_high = last_count_bounds(target, edges, 1.0)
+        dropped = {code: last_count_bounds(target, extra_counts, ratio) for code, ratio in ratios.items()}
+        kept_low, kept_high = last_count_bounds(target, extra_counts, 1.0)
         text += [function_text(f"{name}_keep_count", keep_counts(target, args.unit_ratio, args.alpha, args.bit_deficit)), "",
                  function_text(f"{name}_dropped_low", {code: low for code, (low, _) in dropped.items()}), "",
                  function_text(f"{name}_dropped_high", {code: high for code, (_, high) in dropped.items()}), "",

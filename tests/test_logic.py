@@ -18,7 +18,8 @@ specification.loader.exec_module(logic_bench)
 # THRESHOLD TABLES
 def test_target_counts():
     assert thresholds.target_count(32, 2) == pytest.approx(244.0)
-    assert thresholds.target_count(4, 1) == pytest.approx(15.25)
+    assert thresholds.target_count(4, 2) == pytest.approx(30.5)
+    assert thresholds.WINDOWS == {"long": (32, 2), "short": (4, 2)}
 
 
 def test_step_ratio_is_the_faster_over_the_slower_code():
@@ -41,11 +42,12 @@ def test_keep_count_is_the_count_above_the_midpoint():
 
 
 def test_last_count_bounds():
-    assert thresholds.last_count_bounds(244.0, 2, 1.0) == (235, 253)
+    assert thresholds.last_count_bounds(244.0, 0, 1.0) == (235, 253)
     # a dropped code-1 trial: the count is carried up by 1.05 to code 0
-    assert thresholds.last_count_bounds(244.0, 2, 1.05) == (224, 241)
-    # the short window is wider by two counts
-    assert thresholds.last_count_bounds(15.25, 1, 1.0) == (13, 17)
+    assert thresholds.last_count_bounds(244.0, 0, 1.05) == (224, 241)
+    # two extra counts on 30.5: 30.5 +- 3.22
+    assert thresholds.last_count_bounds(30.5, 2, 1.0) == (28, 33)
+    assert thresholds.EXTRA_COUNTS == {"long": 0, "short": 2}
 
 
 # BENCH RESULTS

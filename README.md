@@ -111,7 +111,7 @@ about 164 fF on each ring node at tt.
 | clk_ref | input | vdig CMOS | 40 MHz |
 | rst_n | input | vdig CMOS | must stay low until 10 us after vdd3v3, vref and ibias are valid |
 | win_short | input | vdig CMOS | sampled at reset release; 1 selects the 4-cycle window |
-| cal_done, cal_fail, count[8:0] | output | vdig CMOS | count is the last window's result; the 32-cycle window counts both div_clk edges |
+| cal_done, cal_fail, count[8:0] | output | vdig CMOS | count is the last window's result, both div_clk edges counted |
 
 The reset rule exists because the regulator may take up to 10 us to settle, and a search run on a rail still
 at 1.5 V would land about 5% high without any sign of failure. The logic cannot wait on its own, since the
@@ -120,14 +120,21 @@ at 1.5 V would land about 5% high without any sign of failure. The logic cannot 
 ## Calibration
 
 After rst_n is released, jerboa_cal enables the ring, holds tune at zero, sets code 8 and waits two reference
-cycles. Each of four steps, MSB first, counts div_clk over 32 reference cycles on both edges (target 244.0)
-or over 4 cycles on rising edges with win_short (target 15.25). The trial bit, which adds capacitance, is kept
-while the count reaches the least whole count above the trial code's threshold. That threshold is the target
-over the square root of f(t-1)/f(t), so the search ends on the nearest code. Each count is tied to its own
-window, and a step whose count does not return within 8 reference cycles takes count 0. cal_fail is set by a
-count of 0, above the 4.5 GHz count or under half the target, and by a final code whose frequency, carried
-from the last count by the bank step, is more than 4% off the target (two counts more with win_short).
-`scripts/thresholds.py` writes these tables from the bank law that the model fits over the four corners.
+cycles. Each of four steps, MSB first, counts both edges of div_clk over 32 reference cycles (target 244.0),
+or over 4 cycles with win_short (target 30.5). The trial bit, which adds capacitance, is kept while the count
+reaches the least whole count above the trial code's threshold. That threshold is the target over the square
+root of f(t-1)/f(t), so the search ends on the nearest code. Each count is tied to its own window, and a step
+whose count does not return within 8 reference cycles takes count 0. cal_fail is set by a count of 0, above
+the 4.5 GHz count or under half the target, and by a final code whose frequency, carried from the last count
+by the bank step, is more than 4% off the target (two counts more with win_short). `scripts/thresholds.py`
+writes these tables from the bank law that the model fits over the four corners.
+
+A count of the 4-cycle window is 80 MHz of ring frequency (3.3%), and the count at code 8 takes one of two
+values with the phase of the divided ring against clk_ref when the window opens. Between 2.32 and 2.40 GHz,
+around the code-8 threshold of 2.388 GHz, the first step therefore depends on that phase, and outside that span
+it is right at every phase. Code 8 runs at 1.86 to 2.78 GHz at the four corners (model bench), closest at
+ss_cold (2.29 GHz). The logic bench runs the first step at each corner's code-8 frequency and 32 phases of the
+divided ring (row first_step_phases).
 
 ## Layout of the project
 
