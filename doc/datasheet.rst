@@ -220,6 +220,16 @@ Stretch rows gate nothing and are printed with met or missed. The stretch goals 
 
 .. include:: datasheet_rows.rst
 
+The supply spur is computed with the ring at code 8 at every corner, not at the code that calibration lands
+on. At ss_hot, which lands on code 1, the ring's pushing by vreg, and so the spur, is larger than at code 8. A
+copy of the spur bench with the code set to 1 gave 873 MHz/V against 481 at code 8 and a spur of -22.6 dBc
+there (work tree of commit a0ca62e, schematic with the extracted core). Budget the ripple on the 3.3 V input
+from that figure.
+
+The start-up rows come from one start-up a corner, with seeded ring noise. The error of the first count
+depends on the phase of the divided ring against clk_ref when the window opens, which changes from one
+start-up to the next, so another start-up can give a larger error than the table's, within one count.
+
 Curves
 ------
 

@@ -351,7 +351,9 @@ ss_cold   -26.8     -39.1    819 MHz/V
 ff_cold   -34.5     -42.4    495 MHz/V
 ========  ========  =======  ==============
 
-The -30 dBc stretch is missed at ss_hot and ss_cold. The pushing at ss_cold, where the stacks have the least
+These figures are at code 8, not at the code that calibration lands on. At ss_hot, which lands on code 1, a
+copy of the bench with the code set to 1 gave 873 MHz/V and -22.6 dBc, 2.6 dB inside the limit (work tree of
+commit a0ca62e, extracted core). The -30 dBc stretch is missed at ss_hot and ss_cold. The pushing at ss_cold, where the stacks have the least
 headroom, is the lever, or the -36 dB rejection target at ss_hot.
 
 The phase-noise bench puts twelve 0.25 fC pulses into one ring node, nine periods apart, in one injected run
@@ -492,6 +494,11 @@ this commit.
 - Start-up at ff, 3.0 V, 85 C, low passives, the crossing with the highest window count: full swing 5.6 ns
   after enable, first count 14 against 14.56 from the simulated frequency, first step right, no div_clk edge
   while the ring was stopped.
+- Parked divider at ss, 3.0 V, 85 C, low passives, a crossing not in the table above: with osc_en low the
+  divider runs by itself, 17 rising edges of div_clk in the 74 ns before enable (about 230 MHz), while the
+  ring stays stopped (5.5 mVpp). The logic is held in reset then. The start-up rows hold there with the
+  both-edge 4-cycle window: full swing 5.0 ns after enable, first count 25 against 25.84, first step right
+  (``signoff sim`` of startup at that crossing from a scratch configuration, work tree of commit a0ca62e).
 - The design targets are missed at some crossings: swing 843 mVpp at ff, 3.0 V, 85 C, low passives (900),
   tune_up 5.89% and tune_down 5.04% (6%).
 

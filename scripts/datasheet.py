@@ -51,6 +51,9 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 STATUSES = ("met", "missed", "not measured")
 
+# Conditions of a row's figure beyond its corner, printed beside the corner
+ROW_CONDITIONS = {"supply_spur": "code 8", "supply_spur_stretch": "code 8", "startup_count": "one start-up"}
+
 # Benches that simulate no circuit, by what they run instead
 LOGIC_SOURCES = {"logic": "RTL", "flow": "ORFS on sky130hd"}
 MODEL_SOURCE = "model of transistor runs"
@@ -332,6 +335,8 @@ def configuration_rows(run, signoff_folder, name):
             where, value = worst(row, measured)
             figure = with_unit(format_number(value), unit)
             corner = "one run, no analog corner" if "no_corners" in bench else where
+            if name == CONFIGURATIONS[0] and row["name"] in ROW_CONDITIONS:
+                corner = f"{corner}, {ROW_CONDITIONS[row['name']]}"
             source = row_source(run, report, row, words, where)
         else:
             figure, corner = "not measured", ""

@@ -77,7 +77,7 @@ def test_worst_follows_the_values_between_corners(run, tmp_path, order):
 def test_rows_sources_and_stretch(run, tmp_path):
     rows = write(run, tmp_path / "out")
     assert rows["function"][5] == "schematic with the extracted core"
-    assert rows["supply_spur"][5] == "model of transistor runs"
+    assert rows["supply_spur"][4:6] == ["ss_hot, code 8", "model of transistor runs"]
     assert rows["logic_bench"][4:6] == ["one run, no analog corner", "RTL"]
     assert rows["supply_spur_stretch"][6] == "missed (stretch goal)"
     assert rows["supply_spur_stretch"][1] == rows["supply_spur"][1]

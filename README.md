@@ -34,9 +34,12 @@ followers' loss would otherwise leave the ring short of. A 1 pF MIM from that pa
 common mode, because at high frequency it makes the cross pair a diode-connected load for it. The ring is
 stopped by shunt switches across each stage's outputs while every tail stays biased, so enabling it charges no
 tail gate and steps no load current.
-While the ring is stopped the divider is held static, and a switch bypasses the low-pass that keeps the bias
-reference's noise off the ring's tails, so the filter has settled long before reset release. The tuning
-converter answers the tune difference only, and while tune_hold is asserted its inputs sit at an internal
+While the ring is stopped a switch bypasses the low-pass that keeps the bias reference's noise off the ring's
+tails, so the filter has settled long before reset release. At the four sign-off corners the divider is held
+static then. At slow transistors with low passives and 85 °C the parked divider was seen to run by itself
+(about 230 MHz at 3.0 V, in the design notes' section Crossings and mismatch), so div_clk toggles while the
+ring is stopped, which the logic ignores while reset is held. Once osc_en rises the divider follows the ring.
+The tuning converter answers the tune difference only, and while tune_hold is asserted its inputs sit at an internal
 common mode, so neither a differential nor a common-mode error on the pins reaches the ring during
 calibration. Every bank switch's drain is held at a DC level through the inverted bit.
 
@@ -61,7 +64,7 @@ at tt alone. [doc/datasheet.rst](doc/datasheet.rst) holds the same run's table o
 | function: the same at every corner, code 8 and landing code | ≥ 800 mVpp | 978 mVpp | ff_cold, code 13 | extracted core | function |
 | supply_current | ≤ 16 mA | 14.5 mA | tt | extracted core | function |
 | startup_time: full swing after enable | ≤ 20 ns | 5.6 ns | ss_hot | extracted core | startup |
-| startup_count: first count against the simulated frequency | ≤ 1 | 0.40 | ss_hot | extracted core | startup |
+| startup_count: first count against the simulated frequency, one start-up | ≤ 1 | 0.40 | ss_hot | extracted core | startup |
 | startup_direction: first step toward 2.44 GHz | 1 | 1 | every corner | extracted core | startup |
 | calibration_time: code final after reset release | ≤ 4 us | 3.77 us | ss_hot | model of extracted-core runs, real logic | model |
 | calibrated_centre: calibrated code on transistors | ≤ 4% | 1.30% | ss_cold | extracted core | model |
@@ -74,7 +77,7 @@ at tt alone. [doc/datasheet.rst](doc/datasheet.rst) holds the same run's table o
 | ldo_stability, ring running and stopped | ≥ 45° | 93.5° | ff_cold | extracted core | ldo_loop |
 | ldo_startup: settling after a 1 us and a 10 ms ramp | ≤ 10 us | 0.90 us | ss_cold | schematic | ldo_startup |
 | ldo_overshoot | ≤ 1.98 V | 1.941 V | ff_cold | schematic | ldo_startup |
-| supply_spur: 10 mV at 1 MHz on vdd3v3 | ≤ -20 dBc | -26.8 dBc | ss_cold | model of extracted-core runs | spur |
+| supply_spur: 10 mV at 1 MHz on vdd3v3, ring at code 8 | ≤ -20 dBc | -26.8 dBc | ss_cold, code 8 | model of extracted-core runs | spur |
 | phase_noise at 1 MHz offset | ≤ -84 dBc/Hz | -88.7 dBc/Hz | tt | model estimate from extracted-core runs | phase_noise |
 | logic_bench: failed cocotb checks | 0 | 0 of 52 | one run | RTL | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | one run | RTL | logic |
@@ -83,13 +86,22 @@ at tt alone. [doc/datasheet.rst](doc/datasheet.rst) holds the same run's table o
 | flow_hold_slack, 5% derate | ≥ 0 ns | +0.037 ns | ff, -40 C, 1.95 V | ORFS on sky130hd | flow |
 | bank_span of the drawn core alone (`signoff/vco_core.toml`) | ≥ 40% | 45.9% | ff_cold | extracted core | core |
 
-The stretch rows are missed: the spur is -27.8 dBc at ss_hot and -26.8 dBc at ss_cold against -30, and the
-phase noise -88.7 against -90 dBc/Hz.
+The stretch rows are missed: the spur at code 8 is -27.8 dBc at ss_hot and -26.8 dBc at ss_cold against -30,
+and the phase noise -88.7 against -90 dBc/Hz.
+
+The spur bench runs the ring at code 8 and not at the code that calibration lands on. At ss_hot, which lands
+on code 1, the ring's pushing by vreg, and so the spur, is larger: 873 MHz/V against 481 at code 8, and
+-22.6 dBc (a copy of the spur bench with the code set to 1, run at ss_hot on the work tree of commit a0ca62e,
+schematic with the extracted core).
+
+The start-up rows come from one start-up a corner, with seeded ring noise. The first count's error depends on
+the phase of the divided ring against clk_ref when the window opens, which changes from one start-up to the
+next, so another start-up can give a larger error than the table's, within one count.
 
 Other figures of the same run: f(0) is 2.56 GHz at ss_hot and f(15) 2.32 GHz at ff_cold, so every corner
 reaches 2.44 GHz with the 2% margins of the frequency plan. The calibration lands on code 6 at tt and ss_cold,
 1 at ss_hot and 13 at ff_cold. The divider divides by exactly 16 at codes 0, 8 and 15, and div_clk makes no
-edge while the ring is stopped, at every corner. The largest bank step (code 0 to 1) is 3.6% at tt. Regulator
+edge while the ring is stopped, at each of the four corners. The largest bank step (code 0 to 1) is 3.6% at tt. Regulator
 rejection at 1 MHz is -35.4 dB at ss_hot and -38.7 dB at tt, and the gain margin at least 21.3 dB. The tune
 common mode moves the ring by 0.043 of the differential step at tt. The crossings of supply, temperature and
 passives and a 100-sample mismatch run are recorded in the design notes, section Crossings and mismatch.
