@@ -130,22 +130,23 @@ class Bench:
         return await search(self.dut, release_ns)
 
 
-async def search(dut, release_ns, timeout_us=8.0):
-    """Steps of one search from reset release to cal_done: (trial code, count) each, and the end."""
+async def search(dut, release_ns, timeout_us=8.0, last_step=None):
+    """Steps of one search from reset release to cal_done, or to step last_step where given: (trial code, count)
+    each, and the end."""
     steps = []
     await ReadOnly()
     code = value(dut.code, "code")
     while True:
         await RisingEdge(dut.clk_ref)
         if get_sim_time("ns") - release_ns > timeout_us * 1000:
-            raise AssertionError(f"no cal_done within {timeout_us} us of reset release")
+            raise AssertionError(f"search not ended within {timeout_us} us of reset release")
         await ReadOnly()
         new_code = value(dut.code, "code")
         done = value(dut.cal_done, "cal_done")
         if new_code != code or done:
             steps.append((code, value(dut.count, "count")))
         code = new_code
-        if done:
+        if done or len(steps) == last_step:
             break
     return {"steps": steps, "code": code, "cal_fail": value(dut.cal_fail, "cal_fail"),
             "final_us": (get_sim_time("ns") - release_ns) / 1000}
@@ -367,18 +368,6 @@ CODE8_HZ = {"tt": 2.250082e9, "ss_hot": 1.862647e9, "ss_cold": 2.289218e9, "ff_c
 PHASES = 32
 
 
-async def first_decision(dut, release_ns, timeout_us=2.0):
-    """Count and kept bit of the first search step."""
-    while True:
-        await RisingEdge(dut.clk_ref)
-        if get_sim_time("ns") - release_ns > timeout_us * 1000:
-            raise AssertionError(f"no first decision within {timeout_us} us of reset release")
-        await ReadOnly()
-        code = value(dut.code, "code")
-        if code != 8:
-            return value(dut.count, "count"), code >> 3
-
-
 @cocotb.test()
 async def first_step_at_every_phase(dut):
     """4-cycle window at each corner's code-8 frequency, with the divider's start stepped over a whole div_clk
@@ -395,9 +384,9 @@ async def first_step_at_every_phase(dut):
         for index in range(PHASES):
             bench.ring.start_phase = index / PHASES
             release_ns = await bench.restart(fixed([hertz] * 16), 1)
-            count, kept = await first_decision(dut, release_ns)
-            counts.add(count)
-            if kept != should_keep:
+            result = await search(dut, release_ns, timeout_us=2.0, last_step=1)
+            counts.add(result["steps"][0][1])
+            if result["code"] >> 3 != should_keep:
                 wrong[corner] += 1
         dut._log.info(f"{corner}: {hertz / 1e9:.4f} GHz, {expected_count(hertz, 1):.2f} counts against threshold "
                       f"{threshold:.3f}, counts {sorted(counts)}, {wrong[corner]} of {PHASES} first steps wrong")
