@@ -353,8 +353,8 @@ ff_cold   -34.5     -42.4    495 MHz/V
 
 These figures are at code 8, not at the code that calibration lands on. At ss_hot, which lands on code 1, a
 copy of the bench with the code set to 1 gave 873 MHz/V and -22.6 dBc, 2.6 dB inside the limit (work tree of
-commit a0ca62e, extracted core). The -30 dBc stretch is missed at ss_hot and ss_cold. The pushing at ss_cold, where the stacks have the least
-headroom, is the lever, or the -36 dB rejection target at ss_hot.
+commit a0ca62e, extracted core). The -30 dBc stretch is missed at ss_hot and ss_cold. The pushing at ss_cold,
+where the stacks have the least headroom, is the lever, or the -36 dB rejection target at ss_hot.
 
 The phase-noise bench puts twelve 0.25 fC pulses into one ring node, nine periods apart, in one injected run
 against one zero-charge reference run with the same breakpoints, at a 4 ps step, side by side. The ISF comes
@@ -495,10 +495,10 @@ this commit.
   after enable, first count 14 against 14.56 from the simulated frequency, first step right, no div_clk edge
   while the ring was stopped.
 - Parked divider at ss, 3.0 V, 85 C, low passives, a crossing not in the table above: with osc_en low the
-  divider runs by itself, 17 rising edges of div_clk in the 74 ns before enable (about 230 MHz), while the
-  ring stays stopped (5.5 mVpp). The logic is held in reset then. The start-up rows hold there with the
-  both-edge 4-cycle window: full swing 5.0 ns after enable, first count 25 against 25.84, first step right
-  (``signoff sim`` of startup at that crossing from a scratch configuration, work tree of commit a0ca62e).
+  divider runs by itself, 17 rising edges of div_clk from reset release at 5 ns to enable at 78.6 ns (about
+  230 MHz), while the ring stays stopped (5.5 mVpp). The start-up rows hold there with the both-edge 4-cycle
+  window: full swing 5.0 ns after enable, first count 25 against 25.84, first step right (``signoff sim`` of
+  startup at that crossing from a scratch configuration, work tree of commit a0ca62e).
 - The design targets are missed at some crossings: swing 843 mVpp at ff, 3.0 V, 85 C, low passives (900),
   tune_up 5.89% and tune_down 5.04% (6%).
 
@@ -563,6 +563,13 @@ Benches
 
 Bench run times
 ---------------
+
+The fresh-clone ``.ci/run`` of commit c292723 took 12.7 minutes (761 s): 654 s of jerboa_iq's rows and 84 s of
+its five planted faults, with the vco_core configuration and pytest beside them. Beside the other runs a corner
+took 6.3 to 7.2 minutes of start-up bench, 3 to 4 minutes of model bench, 2 to 3 minutes of band, about a minute
+of function and of spur, logic 35 s, phase_noise 1.9 minutes and the flow 2.7 minutes. The benches are those of
+the runs below but for the first-step case and the both-edge 4-cycle window, so this host ran them more than
+twice as fast.
 
 The fresh-clone ``.ci/run`` of commit 96c7748 took 26.6 minutes (1594 s) on this machine's 8 cores: 1422 s of
 jerboa_iq's rows, 140 s of its planted faults, and set-up and pytest around them, with the vco_core configuration
