@@ -189,7 +189,12 @@ its threshold of 2.388 GHz, the first step of the 4-cycle window depends on that
 right at every phase. The logic bench runs the 4-cycle window at 32 phases across a div_clk period against
 each corner's code-8 frequency from a model-bench run of the schematic with the extracted core (2.250 GHz at tt,
 1.863 at ss_hot, 2.289 at ss_cold and 2.780 at ff_cold), and in the |run| every first step was right. ss_cold
-is the closest, 1.3% below the span.
+is the closest, 1.3% below the span. At ff, 85 C, low passives (2.33 GHz) and at sf, 3.3 V, 27 C (2.35 GHz),
+code 8 lies inside that span, and there the first step of the 4-cycle window goes the wrong way at some phases,
+4 and 12 of 32, and the search ends on code 8, 4.5% and 3.6% below 2.44 GHz. The 32-cycle window is not
+affected: it ended on code 7 at every phase there. These figures come from runs outside sign-off on commit
+c1f91c3 (the model bench on the schematic with the extracted core, and the logic case, RTL against the
+behavioural ring, at those frequencies), recorded in the design notes, section Crossings and mismatch.
 
 The model bench runs jerboa_cal in cocotb against the model fitted to the transistor runs of each corner, with
 the 32-cycle window. The table gives, at each corner, the time from reset release to the final code, that code,

@@ -282,7 +282,8 @@ u = 0.05, alpha = 1, f(0) of 2.45 to 3.0 GHz, RTL only), and 0.90 us with the 4-
   count of 30. The case then finds no wrong step in 128, the ss_cold start-up run counts 29 against 28.48
   (error 0.52) and drops bit 3, and the flow gives 0 violations, setup slack +0.218 ns and hold slack
   +0.040 ns (work tree runs). A code 8 between 2.32 and 2.40 GHz can still take either first step, and
-  ss_cold is 1.3% below that span.
+  ss_cold is 1.3% below that span. ff, 85 C, low passives and sf, 3.3 V, 27 C lie inside it (section
+  Crossings and mismatch).
 - **Multiplier for the implied frequency.** Carrying the last count by the step with a multiplier took the
   logic from 420 to 739 generic cells. Generated bound tables replaced it.
 
@@ -485,15 +486,31 @@ this commit.
      - 99.9
      - 1.917
 
-- Every row with a bench is met at every crossing. The least margins are the span at ss, 3.0 V, -40 C, low
-  passives (40.4%), tune_down at ff, 3.6 V, -40 C, high passives (5.04%) and the peak of the rail
-  at start-up at ss, 3.0 V, -40 C, low passives (1.963 V against 1.98 V). Supply current is 14.8 mA at most,
-  and the regulator settles within 0.87 us.
+- Every row with a bench is met at every crossing in the table, except the first step of the start-up row at
+  ff, 85 C, low passives (below). The least margins are the span at ss, 3.0 V, -40 C, low passives (40.4%),
+  tune_down at ff, 3.6 V, -40 C, high passives (5.04%) and the peak of the rail at start-up at ss, 3.0 V,
+  -40 C, low passives (1.963 V against 1.98 V). Supply current is 14.8 mA at most, and the regulator settles
+  within 0.87 us.
 - The divide ratio is exactly 16 at codes 0, 8 and 15 at every crossing (band bench, counted over the last
   whole period of div_clk).
-- Start-up at ff, 3.0 V, 85 C, low passives, the crossing with the highest window count: full swing 5.6 ns
-  after enable, first count 14 against 14.56 from the simulated frequency, first step right, no div_clk edge
-  while the ring was stopped.
+- Start-up at ff, 3.0 V, 85 C, low passives, the crossing with the highest window count, run with the former
+  4-cycle window, which counted rising edges only: full swing 5.6 ns after enable, first count 14 against 14.56
+  from the simulated frequency, first step right at the one phase of that run, no div_clk edge while the ring
+  was stopped.
+- **Start-up row missed: first step at ff, 85 C, low passives and at sf, 3.3 V, 27 C.** With the both-edge
+  4-cycle window, code 8 there lies inside the span of 2.32 to 2.40 GHz in which the first step depends on the
+  phase of the divided ring against clk_ref, and at some phases the first step goes the wrong way. Code 8 runs
+  at 2.331 GHz at ff, 85 C, low passives, at 3.0 V and at 3.6 V alike (the start-up run above read 14.56 rising
+  edges, 2.33 GHz), and at 2.352 GHz at sf, 3.3 V, 27 C, typical passives (``signoff sim`` of the model bench
+  from a scratch configuration with these three conditions, schematic with the extracted core, commit
+  c1f91c3). The logic bench's ``first_step_at_every_phase`` run at these frequencies from a scratch copy
+  (RTL in cocotb against the behavioural ring, commit c1f91c3) kept bit 3 at 4 of 32 phases at ff at both
+  supplies (counts 29 or 30 against a keeping count of 30) and at 12 of 32 at sf. A scratch case in the same
+  copy ran the whole search on each condition's 16 code frequencies from that model bench at 32 phases: the
+  4-cycle window ended on code 8 at those phases (4.5% low at ff, 3.6% low at sf) and on code 6 or 7 at the
+  others, and the 32-cycle window ended on code 7 at all 32 phases of each condition. The case is listed, not
+  mended: a count of the 4-cycle window is 3.3%, and its phase is random, so some condition inside the ranges
+  always puts code 8 within a count of its threshold.
 - Parked divider at ss, 3.0 V, 85 C, low passives, a crossing not in the table above: with osc_en low the
   divider runs by itself, 17 rising edges of div_clk from reset release at 5 ns to enable at 78.6 ns (about
   230 MHz), while the ring stays stopped (5.5 mVpp). The start-up rows hold there with the both-edge 4-cycle

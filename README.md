@@ -146,8 +146,12 @@ A count of the 4-cycle window is 80 MHz of ring frequency (3.3%), and the count 
 values with the phase of the divided ring against clk_ref when the window opens. Between 2.32 and 2.40 GHz,
 around the code-8 threshold of 2.388 GHz, the first step therefore depends on that phase, and outside that span
 it is right at every phase. Code 8 runs at 1.86 to 2.78 GHz at the four corners (model bench), closest at
-ss_cold (2.29 GHz). The logic bench runs the first step at each corner's code-8 frequency and 32 phases of the
-divided ring (row first_step_phases).
+ss_cold (2.29 GHz). At ff, 85 C, low passives (2.33 GHz) and at sf, 3.3 V, 27 C (2.35 GHz), code 8 lies inside
+that span, and there the first step of the 4-cycle window goes the wrong way at some phases, 4 and 12 of 32,
+where the search ends on code 8, 4.5% and 3.6% below 2.44 GHz. The 32-cycle window is not affected: it ended on code 7 at every phase (scratch
+runs of the model and logic benches on commit c1f91c3, design notes, section Crossings and mismatch). The logic
+bench runs the first step at each corner's code-8 frequency and 32 phases of the divided ring (row
+first_step_phases).
 
 ## Layout of the project
 
